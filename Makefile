@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------
+# Makefile  --  netlists, benches and tests of burlock
+# ------------------------------------------------------------------
+SHELL   := /bin/bash
+PYTHON  ?= python3
+CONFIG  := signoff/burlock.toml
+XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memory'
+CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLIST := $(CELLS:%=build/netlist/%.spice)
+CTRL    := build/ctrl/burlock_ctrl.vvp
+
+.PHONY: all netlists ctrl typ test signoff model layout logic sweeps clean
+
+all: netlists ctrl
+
+# ------------------------------------------------------------------
+# Netlists and controller
+# ------------------------------------------------------------------
+netlists: $(NETLIST)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist $<
+	@test -s $@
+
+ctrl: $(CTRL)
+
+$(CTRL): rtl/burlock_ctrl.sv
+	@mkdir -p build/ctrl
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------
+typ: netlists ctrl
+	signoff sim $(CONFIG) synth --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists ctrl
+	signoff run $(CONFIG)
+
+# Not built yet: each is listed in signoff/pending
+model layout logic sweeps:
+	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

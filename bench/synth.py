@@ -1,0 +1,201 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# synth.py  --  closed-loop run of the whole synthesizer
+# ------------------------------------------------------------------
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import ngspice  # noqa: E402
+from measure.waveform import (MeasureError, column, crossings, error_ppm, first_after,  # noqa: E402
+                              mean_between, mean_frequency, mean_power, read_table)
+
+REFERENCE_HZ    = 20e6
+DIVIDE          = 120
+TARGET_HZ       = REFERENCE_HZ * DIVIDE
+PRESET_OFFSET   = 1e-3
+SEARCH_ACCURACY = 2e-4
+SEARCH_RUNS     = 8
+CLOSED_LOOP_S   = 0.5e-6
+WINDOW_CYCLES   = 4
+ENABLE_AT_S     = 2e-9
+REF_DELAY_S     = 10e-9
+STOP_S          = 0.87e-6
+MINUTES         = 30
+
+LEVELS = ["spice/prescaler.spice", "spice/divider.spice", "spice/pump.spice", "spice/burlock.spice"]
+
+# ------------------------------------------------------------------
+# Bench parts
+# ------------------------------------------------------------------
+# The outside PMOS reference is stood in for by a current source with its output impedance.
+BIAS_SOURCE = """\
+ibias  VDD IBIAS dc 10u
+rbias  VDD IBIAS 1meg
+cbias  IBIAS VSS 100f
+"""
+
+# The PA-like load is a kit MIM capacitor of about 200 fF.
+OUT_LOAD = "xload OUT VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1\n"
+
+
+def deck_head(title, environment):
+    lines = [f"* {title}", f'.include "{environment["header"]}"', f'.include "{environment["netlist"]}"']
+    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    return "\n".join(lines) + "\n"
+
+
+def environment():
+    try:
+        found = {key: os.environ[f"SIGNOFF_{key.upper()}"] for key in ("header", "netlist", "dir", "vdd", "corner")}
+    except KeyError as missing:
+        raise MeasureError(f"run under signoff: {missing} is not set") from None
+    found["vdd"] = float(found["vdd"])
+    found["dir"] = Path(found["dir"])
+    return found
+
+
+# ------------------------------------------------------------------
+# VCO search
+# ------------------------------------------------------------------
+def vco_frequency(environment, vtune, index):
+    """Free-running VCO frequency at one VTUNE, with the loop's own bias, buffer and divider load."""
+    folder, vdd = environment["dir"], environment["vdd"]
+    table = folder / f"search{index}.txt"
+    deck = folder / f"search{index}.sp"
+    deck.write_text(deck_head(f"VCO at VTUNE = {vtune:.6f} V", environment) + BIAS_SOURCE + OUT_LOAD + f"""\
+vdd    VDD VSS {vdd}
+vss    VSS 0 0
+vtune  VTUNE VSS {vtune:.6f}
+vref   REFSRC VSS pulse(0 {vdd} 2n 200p 200p 24.8n 50n)
+rref   REFSRC REF_G 50
+venvco ENSRC VSS pwl(0 0 1n 0 1.2n {vdd})
+renvco ENSRC EN_VCO 1k
+xbias  IBIAS VDD IVCO {BIAS_NETS} VDD VSS bias
+xvco   VTUNE EN_VCO IVCO RING VDD VSS vco
+xvbuf  RING EN_VCO OUT DIVCLK VDD VSS vco_buffer
+xdiv   DIVCLK REF_G VDD START FB VDD VSS divider
+.options method=gear
+.save v(DIVCLK)
+.tran 2p 40n 0 5p
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata {table.name} v(DIVCLK)
+.endc
+.end
+""")
+    ngspice.run(deck, MINUTES)
+    data = read_table(table)
+    edges = crossings(data["time"], column(data, "v(divclk)"), vdd / 2)
+    return mean_frequency(edges, 15e-9, 40e-9)
+
+
+def search_preset(environment):
+    """VTUNE giving the preset frequency, by the secant method."""
+    goal = TARGET_HZ * (1 + PRESET_OFFSET)
+    points = [(vtune, vco_frequency(environment, vtune, index)) for index, vtune in enumerate((0.75, 0.95))]
+    for index in range(2, SEARCH_RUNS):
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        if abs(f1 / goal - 1) <= SEARCH_ACCURACY:
+            return v1, f1
+        if f1 == f0:
+            break
+        vtune = min(max(v1 + (goal - f1) * (v1 - v0) / (f1 - f0), 0.0), environment["vdd"])
+        points.append((vtune, vco_frequency(environment, vtune, index)))
+    vtune, frequency = points[-1]
+    if abs(frequency / goal - 1) > SEARCH_ACCURACY:
+        raise MeasureError(f"VCO search ended {error_ppm(frequency, goal):.0f} ppm from its goal after {len(points)} runs")
+    return vtune, frequency
+
+
+# ------------------------------------------------------------------
+# Closed loop
+# ------------------------------------------------------------------
+SAVED = ["v(xdut.divclk)", "v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.pfd_en)", "v(xdut.start)", "v(xdut.vctrl)",
+         "v(xdut.vtune)", "v(lock)", "i(vdd)"]
+
+
+def closed_loop(environment, vtune):
+    folder, vdd = environment["dir"], environment["vdd"]
+    wrapper = (ROOT / "bench/ctrl_cosim.spice").read_text()
+    link = folder / "ctrl.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build/ctrl/burlock_ctrl.vvp")
+    # ngspice lowers the case of sim_args, so the compiled controller is reached by a link in the run folder.
+    (folder / "ctrl_cosim.spice").write_text(re.sub(r"\$ROOT/build/ctrl/burlock_ctrl\.vvp", "./ctrl.vvp", wrapper))
+    held = " ".join(f"v(xdut.{node})={vtune:.6f}" for node in PRESET_NODES)
+    table = folder / "closed_loop.txt"
+    deck = folder / "closed_loop.sp"
+    deck.write_text(deck_head("burlock closed loop", environment) + '.include "ctrl_cosim.spice"\n' + BIAS_SOURCE + OUT_LOAD + f"""\
+vdd     VDD VSS {vdd}
+vss     VSS 0 0
+vref    REFSRC VSS pulse(0 {vdd} {REF_DELAY_S} 200p 200p 24.8n 50n)
+rref    REFSRC REF 50
+venable ENSRC VSS pwl(0 0 {ENABLE_AT_S} 0 {ENABLE_AT_S + 0.2e-9} {vdd})
+renable ENSRC ENABLE 1k
+xdut    VDD VSS REF ENABLE IBIAS OUT LOCK burlock
+clock   LOCK VSS 5f
+.ic {held}
+.options method=gear
+.save {" ".join(SAVED)}
+.tran 2p {STOP_S} 0 10p
+.control
+run
+set wr_vecnames
+set wr_singlescale
+wrdata {table.name} {" ".join(SAVED)}
+.endc
+.end
+""")
+    ngspice.run(deck, MINUTES)
+    return read_table(table)
+
+
+def figures(data, vdd):
+    time = data["time"]
+    start = first_after(crossings(time, column(data, "v(xdut.start)"), vdd / 2), 0.0)
+    stop = start + CLOSED_LOOP_S
+    if stop > time[-1]:
+        raise MeasureError(f"the run ends {(stop - time[-1]) * 1e9:.1f} ns before the closed-loop window does")
+    window = (stop - WINDOW_CYCLES / REFERENCE_HZ, stop)
+
+    vco_edges = crossings(time, column(data, "v(xdut.divclk)"), vdd / 2)
+    frequency = mean_frequency(vco_edges, *window)
+
+    enabled = first_after(crossings(time, column(data, "v(xdut.pfd_en)"), vdd / 2), 0.0)
+    first_ref = first_after(crossings(time, column(data, "v(xdut.ref_pfd)"), vdd / 2), enabled)
+    first_fb = first_after(crossings(time, column(data, "v(xdut.fb)"), vdd / 2), enabled)
+
+    return {
+        "freq_error_ppm": abs(error_ppm(frequency, TARGET_HZ)),
+        "freq_ghz": frequency / 1e9,
+        "power_mw": 1e3 * mean_power(time, -column(data, "i(vdd)"), vdd, *window),
+        "vctrl_v": mean_between(time, column(data, "v(xdut.vctrl)"), *window),
+        "first_edge_skew_ns": abs(first_fb - first_ref) * 1e9,
+        "divider_start_ns": start * 1e9,
+        "lock_v": float(column(data, "v(lock)")[-1]),
+    }
+
+
+def main():
+    found = environment()
+    vtune, preset_hz = search_preset(found)
+    print(f"preset_vtune_v = {vtune:.6f}")
+    print(f"preset_error_ppm = {error_ppm(preset_hz, TARGET_HZ):.1f}")
+    for name, value in figures(closed_loop(found, vtune), found["vdd"]).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"synth: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,6 @@
+# ------------------------------------------------------------------
+# xschemrc  --  kit symbols plus the burlock leaf cells
+# ------------------------------------------------------------------
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+set netlist_dir [file dirname [file normalize [info script]]]/../build/netlist
