@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -24,19 +25,22 @@ CLOSED_LOOP_S   = 0.5e-6
 WINDOW_CYCLES   = 4
 ENABLE_AT_S     = 2e-9
 REF_DELAY_S     = 10e-9
-STOP_S          = 0.87e-6
+STOP_S          = 0.78e-6
 MINUTES         = 30
+
+PRESET_NODES = ["vctrl", "xlf.zero", "vtune"]
 
 LEVELS = ["spice/prescaler.spice", "spice/divider.spice", "spice/pump.spice", "spice/burlock.spice"]
 
 # ------------------------------------------------------------------
 # Bench parts
 # ------------------------------------------------------------------
-# The outside PMOS reference is stood in for by a current source with its output impedance.
-BIAS_SOURCE = """\
-ibias  VDD IBIAS dc 10u
-rbias  VDD IBIAS 1meg
-cbias  IBIAS VSS 100f
+# The outside PMOS reference is a kit mirror fed by 10 uA.
+PMOS = "sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0"
+BIAS_SOURCE = f"""\
+iref    PREF VSS dc 10u
+xpdiode PREF PREF VDD VDD {PMOS}
+xpout   IBIAS PREF VDD VDD {PMOS}
 """
 
 # The PA-like load is a kit MIM capacitor of about 200 fF.
@@ -75,7 +79,7 @@ vref   REFSRC VSS pulse(0 {vdd} 2n 200p 200p 24.8n 50n)
 rref   REFSRC REF_G 50
 venvco ENSRC VSS pwl(0 0 1n 0 1.2n {vdd})
 renvco ENSRC EN_VCO 1k
-xbias  IBIAS VDD IVCO {BIAS_NETS} VDD VSS bias
+xbias  IBIAS VDD IVCO ICP IBUF VDD VSS bias
 xvco   VTUNE EN_VCO IVCO RING VDD VSS vco
 xvbuf  RING EN_VCO OUT DIVCLK VDD VSS vco_buffer
 xdiv   DIVCLK REF_G VDD START FB VDD VSS divider
@@ -190,6 +194,7 @@ def main():
     print(f"preset_error_ppm = {error_ppm(preset_hz, TARGET_HZ):.1f}")
     for name, value in figures(closed_loop(found, vtune), found["vdd"]).items():
         print(f"{name} = {value:.6g}")
+    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

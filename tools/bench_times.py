@@ -7,7 +7,8 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-ELAPSED = re.compile(r"Total elapsed time \(seconds\) = +([\d.]+)")
+# Decks: ngspice's own total at exit. Commands: the CPU time that they print of their ngspice runs.
+ELAPSED = re.compile(r"Total elapsed time \(seconds\) = +([\d.]+)|^ngspice_cpu_s = ([\d.]+)", re.M)
 
 
 def main(folder):
@@ -19,7 +20,7 @@ def main(folder):
     for log in sorted(spec.glob("*/*/**/*.log")):
         bench = log.relative_to(spec).parts[0]
         for match in ELAPSED.finditer(log.read_text(errors="replace")):
-            seconds[bench] += float(match[1])
+            seconds[bench] += float(match[1] or match[2])
             runs[bench] += 1
     if not seconds:
         print(f"no ngspice run times found under {spec}")

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------
+# spo_offset.py  --  static phase offset from the spo charges
+# ------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.charge import worst_magnitude, zero_charge_skew  # noqa: E402
+from measure.ngspice import printed  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+
+EARLY, LATE = -30e-12, 30e-12
+
+
+def offset_ps(text):
+    """Worst zero-charge skew over the two control voltages, in ps."""
+    skews = []
+    for level in ("low", "high"):
+        early, late = printed(text, f"q_{level}_early"), printed(text, f"q_{level}_late")
+        skews.append(zero_charge_skew((EARLY, early), (LATE, late)))
+        print(f"offset_{level}_ps = {skews[-1] * 1e12:.3f}")
+    return worst_magnitude(skews) * 1e12
+
+
+def main():
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no run log")
+    print(f"offset_ps = {offset_ps(log.read_text(errors='replace')):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"spo_offset: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------
+# test_spo_offset.py  --  static phase offset from printed charges
+# ------------------------------------------------------------------
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from measure.waveform import MeasureError
+
+spec = importlib.util.spec_from_file_location("spo_offset", Path(__file__).resolve().parents[1] / "bench/spo_offset.py")
+spo_offset = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(spo_offset)
+
+CURRENT = 175e-6
+
+
+def log(low_offset, high_offset):
+    lines = []
+    for level, offset in (("low", low_offset), ("high", high_offset)):
+        for name, skew in (("early", -30e-12), ("late", 30e-12)):
+            lines.append(f"q_{level}_{name} = {CURRENT * (skew - offset):.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_known_offset():
+    assert spo_offset.offset_ps(log(12e-12, 5e-12)) == pytest.approx(12.0, abs=1e-3)
+
+
+def test_worst_in_both_orders_and_signs():
+    assert spo_offset.offset_ps(log(-21e-12, 4e-12)) == pytest.approx(21.0, abs=1e-3)
+    assert spo_offset.offset_ps(log(4e-12, -21e-12)) == pytest.approx(21.0, abs=1e-3)
+
+
+def test_last_printed_value_counts():
+    text = "q_low_early = 1\n" + log(3e-12, 2e-12)
+    assert spo_offset.offset_ps(text) == pytest.approx(3.0, abs=1e-3)
+
+
+def test_missing_charge_fails():
+    text = "\n".join(line for line in log(1e-12, 1e-12).split("\n") if not line.startswith("q_high_late"))
+    with pytest.raises(MeasureError):
+        spo_offset.offset_ps(text)
+
+
+def test_garbled_charge_fails():
+    with pytest.raises(MeasureError):
+        spo_offset.offset_ps(log(1e-12, 1e-12).replace("q_low_late = ", "q_low_late = x"))
