@@ -23,11 +23,21 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
 
-ctrl: $(CTRL)
+ctrl: $(CTRL) build/ctrl/burlock_ctrl_gates.spice
 
 $(CTRL): rtl/burlock_ctrl.sv
 	@mkdir -p build/ctrl
 	iverilog -g2012 -o $@ $<
+
+# Yosys reads the Liberty through a link because its scripts expand no
+# environment variable, and its abc hangs under a long TMPDIR.
+build/ctrl/burlock_ctrl_gates.json: rtl/burlock_ctrl.sv flow/ctrl_synth.ys
+	@mkdir -p build/ctrl
+	ln -sfn $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/ctrl/
+	TMPDIR=/tmp yosys -q -l build/ctrl/ctrl_synth.log flow/ctrl_synth.ys
+
+build/ctrl/burlock_ctrl_gates.spice: build/ctrl/burlock_ctrl_gates.json tools/gates_to_spice.py
+	$(PYTHON) tools/gates_to_spice.py $< -o $@
 
 # ------------------------------------------------------------------
 # Runs

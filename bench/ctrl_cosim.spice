@@ -26,7 +26,9 @@ actrl    [enable_d ref_d window_d]  [bias_d pump_d vco_d div_d lock_d]  ctrl_rtl
 * Outputs
 *------------------------------------------------------------------
 aoutput  [bias_d pump_d vco_d div_d lock_d]  [bias_a pump_a vco_a div_a lock_a]  ctrl_output
-.model ctrl_output dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
+* An unknown RTL output drives its enable low, as a reset flop would, so
+* no block starts half enabled.
+.model ctrl_output dac_bridge out_low=0 out_high={vdd} out_undef=0
 + t_rise=50p t_fall=50p
 
 xbias    bias_a  VSS VSS VDD VDD  EN_BIAS  sky130_fd_sc_hd__buf_2

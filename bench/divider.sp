@@ -84,7 +84,7 @@ alterparam vcoon = 0
 alterparam tin = $tnew
 reset
 let tstop = 60n + 500 * $tnew
-tran 10p $&tstop
+tran 20p $&tstop
 let tstart = -1
 let tfb1 = -1
 let tfb4 = -1

@@ -6,7 +6,7 @@ burlock power-down current
 .include ../spice/divider.spice
 .include ../spice/pump.spice
 .include ../spice/burlock.spice
-.include ctrl_cosim.spice
+.include ctrl_gates.spice
 
 .param share = 0
 
@@ -17,10 +17,11 @@ rref    REFSRC REF 50
 venable ENSRC 0 0
 renable ENSRC ENABLE 1k
 
-* outside PMOS reference, 10 uA
+* outside PMOS reference, 10 uA, on a supply of its own so that only the pin current is counted
+vddref  VDDREF 0 {vdd}
 iref    PREF 0 10u
-xpdiode PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
-xpout   IBIAS_SRC PREF VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xpdiode PREF PREF VDDREF VDDREF sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
+xpout   IBIAS_SRC PREF VDDREF VDDREF sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 vibias  IBIAS_SRC IBIAS 0
 
 * macro and its load

@@ -26,9 +26,15 @@ WINDOW_CYCLES   = 4
 ENABLE_AT_S     = 2e-9
 REF_DELAY_S     = 10e-9
 STOP_S          = 0.78e-6
-MINUTES         = 30
+MINUTES         = 40
+STEP            = "2p"
+MAX_STEP        = "5p"
 
 PRESET_NODES = ["vctrl", "xlf.zero", "vtune"]
+
+# The simulated VCO frequency moves by about 1000 ppm for each 3 ps of maximum step, so the search and the
+# closed loop share one time step. ngspice lowers trtol to 1 wherever an XSPICE device sits; xtrtol keeps the
+# default of 7 that the search runs with.
 
 LEVELS = ["spice/prescaler.spice", "spice/divider.spice", "spice/pump.spice", "spice/burlock.spice"]
 
@@ -85,7 +91,7 @@ xvbuf  RING EN_VCO OUT DIVCLK VDD VSS vco_buffer
 xdiv   DIVCLK REF_G VDD START FB VDD VSS divider
 .options method=gear
 .save v(DIVCLK)
-.tran 2p 40n 0 5p
+.tran {STEP} 45n 0 {MAX_STEP}
 .control
 run
 set wr_vecnames
@@ -97,7 +103,7 @@ wrdata {table.name} v(DIVCLK)
     ngspice.run(deck, MINUTES)
     data = read_table(table)
     edges = crossings(data["time"], column(data, "v(divclk)"), vdd / 2)
-    return mean_frequency(edges, 15e-9, 40e-9)
+    return mean_frequency(edges, 20e-9, 45e-9, multiple=2)
 
 
 def search_preset(environment):
@@ -126,6 +132,9 @@ SAVED = ["v(xdut.divclk)", "v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.pfd_en)", "v
 
 
 def closed_loop(environment, vtune):
+    """The whole macro from ENABLE to 0.5 us after the divider starts, filter preset to vtune."""
+    # d_cosim sets the RTL inputs before its processes start, so a level held from time 0 is never seen as a
+    # reset. ENABLE therefore falls once at 0.6 ns, as at the end of a frame, before it rises to start the run.
     folder, vdd = environment["dir"], environment["vdd"]
     wrapper = (ROOT / "bench/ctrl_cosim.spice").read_text()
     link = folder / "ctrl.vvp"
@@ -141,15 +150,16 @@ vdd     VDD VSS {vdd}
 vss     VSS 0 0
 vref    REFSRC VSS pulse(0 {vdd} {REF_DELAY_S} 200p 200p 24.8n 50n)
 rref    REFSRC REF 50
-venable ENSRC VSS pwl(0 0 {ENABLE_AT_S} 0 {ENABLE_AT_S + 0.2e-9} {vdd})
+venable ENSRC VSS pwl(0 0 0.2n 0 0.3n {vdd} 0.5n {vdd} 0.6n 0 {ENABLE_AT_S} 0 {ENABLE_AT_S + 0.2e-9} {vdd})
 renable ENSRC ENABLE 1k
 xdut    VDD VSS REF ENABLE IBIAS OUT LOCK burlock
 clock   LOCK VSS 5f
 .ic {held}
 .options method=gear
 .save {" ".join(SAVED)}
-.tran 2p {STOP_S} 0 10p
+.tran {STEP} {STOP_S} 0 {MAX_STEP}
 .control
+set xtrtol=7
 run
 set wr_vecnames
 set wr_singlescale
@@ -170,7 +180,7 @@ def figures(data, vdd):
     window = (stop - WINDOW_CYCLES / REFERENCE_HZ, stop)
 
     vco_edges = crossings(time, column(data, "v(xdut.divclk)"), vdd / 2)
-    frequency = mean_frequency(vco_edges, *window)
+    frequency = mean_frequency(vco_edges, *window, multiple=2)
 
     enabled = first_after(crossings(time, column(data, "v(xdut.pfd_en)"), vdd / 2), 0.0)
     first_ref = first_after(crossings(time, column(data, "v(xdut.ref_pfd)"), vdd / 2), enabled)

@@ -53,3 +53,99 @@ kept in the order in which they were met.
      - d_cosim loads nothing when its .vvp path does not resolve.
      - The build compiles the RTL before any run, and synth fails when the
        divider never starts.
+   * - vco
+     - Frequency barely followed the bias, and at ff_hot the ring sat at
+       mid-rail without oscillating.
+     - Separate NMOS and PMOS starving devices on short-L mirrors had low
+       output resistance and inflated currents.
+     - One shared starved supply (VR) with MIM decoupling, feeding plain
+       inverters.
+   * - vco
+     - Separate starved supplies per stage settled at 1.0, 1.5 and 1.3 V
+       and broke the swing.
+     - Each stage found its own operating point.
+     - A single shared VR.
+   * - vco
+     - Start-up took over 20 ns.
+     - VR was held low in power-down and charged only by the keep-alive
+       current.
+     - VR is held at VDD in power-down and stage 1 is gated by EN.
+   * - vco
+     - The source-follower V-to-I ran out of headroom above VTUNE 0.9 V at
+       ss and became non-monotonic.
+     - Follower headroom at 1.7 V.
+     - The tuning current is subtracted from a ceiling current.
+   * - vco
+     - 2.9 GHz at VTUNE = 0.
+     - The tuning PMOS drained into the PMOS diode, sat in triode and
+       capped its current.
+     - It drains into an NMOS diode, mirrored and subtracted.
+   * - vco
+     - The IVCO mirror gave 46 uA instead of 35 uA.
+     - Drain-induced barrier lowering at L = 0.15 um.
+     - L = 0.35 um on the IVCO mirrors.
+   * - vco_buffer
+     - DIVCLK only fell to 0.87 V at tt, 70 C, which voided the run.
+     - A first-stage NAND with a 0.84 um PMOS could not pull up at
+       3.5 GHz.
+     - The first stage is an inverter with a strong NMOS, and EN acts at
+       the second stage.
+   * - vco_buffer
+     - OUT stuck low.
+     - A NOR second stage stalled at 1.25 V.
+     - A NAND with a hold device on its stack node.
+   * - vco_buffer
+     - OUT peaked at 1.07 V.
+     - RING spends only a third of the cycle above the first stage's
+       0.9 V trip point (RING swings to VR, not to VDD).
+     - First-stage NMOS twice the PMOS, stronger NAND pull-up, 30 um
+       output PMOS.
+   * - vco
+     - The 2.4 GHz point reached 1.15 V at 0 C.
+     - A heavier buffer input on RING slowed the ring.
+     - Lighter buffer input and wider ring devices, retuned.
+   * - divider bench
+     - The divider could not be driven at 1.2 times the VCO maximum.
+     - The vco_buffer's DIVCLK chain tops out at about 4.0 GHz at tt.
+     - The bench drives the divider from kit inverters. The buffer passes
+       the VCO maximum at every corner, but not that margin.
+   * - vco bench
+     - startup_ns read -1.
+     - Early DIVCLK cycles did not reach 90 % in step with the 10 %
+       crossings being counted.
+     - Start-up ends at the first fall below 10 % after the fifth rise
+       through 90 %.
+   * - vco bench
+     - The 2.4 GHz interpolation was 10 % off at ff_hot.
+     - A steep knee in the tuning curve there.
+     - Three regula falsi refinement runs.
+   * - synth
+     - The pump was enabled one reference cycle before the bias, and the
+       VCO with it. VCTRL moved 7 mV before the loop closed and the error
+       after 0.5 us was 626 ppm at tt.
+     - d_cosim sets the RTL inputs to 0 before the Verilog processes
+       start, so ENABLE held low from time 0 gave no reset event and the
+       controller started from unknown state. An unknown output was also
+       driven to mid-rail.
+     - The bench lets ENABLE fall once at 0.6 ns before it rises, and an
+       unknown controller output drives its enable low.
+   * - synth
+     - The VCO search and the closed loop disagreed by thousands of ppm
+       at one VTUNE.
+     - The simulated frequency moves by about 1000 ppm for each 3 ps of
+       maximum time step, and DIVCLK periods alternate (the first TSPC
+       stage loads odd and even cycles differently), so a window with an
+       odd number of periods read up to 300 ppm off.
+     - The search and the loop share one time step, and frequencies are
+       taken over an even number of periods.
+   * - synth
+     - The closed loop at tt took 25 CPU minutes.
+     - With any XSPICE device ngspice lowers trtol from 7 to 1, and each
+       d_cosim call doubles the cost of a time point.
+     - xtrtol restores the default. The d_cosim cost is listed as open.
+   * - synth
+     - The first REF and FB pair was 0.38 ns apart at tt, against 0.3 ns.
+     - The REF replica was shorter than the divider's start-to-FB latency,
+       which also includes a wait of up to one VCO period for the first
+       DIVCLK edge.
+     - Two dlygate4sd1_1 trim cells in the replica.

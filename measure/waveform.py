@@ -75,12 +75,17 @@ def first_after(times, start):
 # ------------------------------------------------------------------
 # Frequency
 # ------------------------------------------------------------------
-def mean_frequency(edges, start, stop):
-    """Mean frequency of the edges inside [start, stop], from the first to the last one there."""
+def mean_frequency(edges, start, stop, multiple=1):
+    """Mean frequency of the edges inside [start, stop], over a whole multiple of periods from the first edge there.
+
+    A clock whose periods alternate (a divider's first stage loads it differently on odd and even cycles)
+    is measured over an even number of periods with multiple=2.
+    """
     inside = np.asarray(edges)[(np.asarray(edges) >= start) & (np.asarray(edges) <= stop)]
-    if inside.size < 3:
-        raise MeasureError(f"fewer than three edges between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return (inside.size - 1) / (inside[-1] - inside[0])
+    periods = (inside.size - 1) // multiple * multiple
+    if periods < 2 or multiple < 1:
+        raise MeasureError(f"fewer than two whole periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return periods / (inside[periods] - inside[0])
 
 
 def cycle_frequencies(edges, reference_edges):

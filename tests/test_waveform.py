@@ -52,6 +52,13 @@ def test_cycle_frequencies_follow_a_step():
     assert found[2] == pytest.approx(2.5e9, rel=1e-6)
 
 
+def test_alternating_periods_are_averaged_in_pairs():
+    periods = np.tile([410e-12, 420e-12], 40)
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    assert mean_frequency(edges, 0, edges[-2], multiple=2) == pytest.approx(1 / 415e-12, rel=1e-9)
+    assert mean_frequency(edges, 0, edges[-2]) != pytest.approx(1 / 415e-12, rel=1e-6)
+
+
 def test_too_few_edges_fail():
     with pytest.raises(MeasureError):
         mean_frequency(np.array([1e-9, 2e-9]), 0, 3e-9)

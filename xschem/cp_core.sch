@@ -170,172 +170,200 @@ C {lab_pin.sym} 940 210 0 0 {name=l97 lab=VBNC}
 C {lab_pin.sym} 980 210 0 1 {name=l98 lab=VSS}
 T {seven cascode units} 900 252 0 0 0.2 0.2 {}
 T {steering pairs} 1220 -1100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -980 0 0 {name=MSU L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -950 0 1 {name=l99 lab=VCTRL}
-C {lab_pin.sym} 1300 -1010 0 1 {name=l100 lab=SOURCE_OUT}
-C {lab_pin.sym} 1260 -980 0 0 {name=l101 lab=UPB}
-C {lab_pin.sym} 1300 -980 0 1 {name=l102 lab=VDD}
-T {gate under 10 fF} 1220 -938 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -810 0 0 {name=MSD L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -780 0 1 {name=l103 lab=VDUMMY}
-C {lab_pin.sym} 1300 -840 0 1 {name=l104 lab=SOURCE_OUT}
-C {lab_pin.sym} 1260 -810 0 0 {name=l105 lab=UP}
-C {lab_pin.sym} 1300 -810 0 1 {name=l106 lab=VDD}
-T {gate under 10 fF} 1220 -768 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -640 0 0 {name=MKU L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -670 0 1 {name=l107 lab=VCTRL}
-C {lab_pin.sym} 1300 -610 0 1 {name=l108 lab=SINK_OUT}
-C {lab_pin.sym} 1260 -640 0 0 {name=l109 lab=DN}
-C {lab_pin.sym} 1300 -640 0 1 {name=l110 lab=VSS}
-T {gate load as MSU} 1220 -598 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 -470 0 0 {name=MKD L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 -500 0 1 {name=l111 lab=VDUMMY}
-C {lab_pin.sym} 1300 -440 0 1 {name=l112 lab=SINK_OUT}
-C {lab_pin.sym} 1260 -470 0 0 {name=l113 lab=DNB}
-C {lab_pin.sym} 1300 -470 0 1 {name=l114 lab=VSS}
-T {gate load as MSD} 1220 -428 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 1300 -980 0 0 {name=xdup VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1260 -980 0 0 {name=l99 lab=UP}
+C {lab_pin.sym} 1340 -980 0 1 {name=l100 lab=UP_GATE}
+T {same cell on all four} 1220 -938 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 1300 -810 0 0 {name=xdupb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1260 -810 0 0 {name=l101 lab=UPB}
+C {lab_pin.sym} 1340 -810 0 1 {name=l102 lab=UPB_GATE}
+T {same cell on all four} 1220 -768 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 1300 -640 0 0 {name=xddn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1260 -640 0 0 {name=l103 lab=DN}
+C {lab_pin.sym} 1340 -640 0 1 {name=l104 lab=DN_GATE}
+T {same cell on all four} 1220 -598 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 1300 -470 0 0 {name=xddnb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 1260 -470 0 0 {name=l105 lab=DNB}
+C {lab_pin.sym} 1340 -470 0 1 {name=l106 lab=DNB_GATE}
+T {same cell on all four} 1220 -428 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MSU L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -270 0 1 {name=l107 lab=VCTRL}
+C {lab_pin.sym} 1300 -330 0 1 {name=l108 lab=SOURCE_OUT}
+C {lab_pin.sym} 1260 -300 0 0 {name=l109 lab=UPB_GATE}
+C {lab_pin.sym} 1300 -300 0 1 {name=l110 lab=VDD}
+T {wide, small drop at 1.2 V} 1220 -258 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -130 0 0 {name=MSD L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -100 0 1 {name=l111 lab=VDUMMY}
+C {lab_pin.sym} 1300 -160 0 1 {name=l112 lab=SOURCE_OUT}
+C {lab_pin.sym} 1260 -130 0 0 {name=l113 lab=UP_GATE}
+C {lab_pin.sym} 1300 -130 0 1 {name=l114 lab=VDD}
+T {wide, small drop at 1.2 V} 1220 -88 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 40 0 0 {name=MKU L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 10 0 1 {name=l115 lab=VCTRL}
+C {lab_pin.sym} 1300 70 0 1 {name=l116 lab=SINK_OUT}
+C {lab_pin.sym} 1260 40 0 0 {name=l117 lab=DN_GATE}
+C {lab_pin.sym} 1300 40 0 1 {name=l118 lab=VSS}
+T {balances MSU dead time} 1220 82 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 210 0 0 {name=MKD L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 180 0 1 {name=l119 lab=VDUMMY}
+C {lab_pin.sym} 1300 240 0 1 {name=l120 lab=SINK_OUT}
+C {lab_pin.sym} 1260 210 0 0 {name=l121 lab=DNB_GATE}
+C {lab_pin.sym} 1300 210 0 1 {name=l122 lab=VSS}
+T {balances MSD dead time} 1220 252 0 0 0.2 0.2 {}
 T {dummies} 1540 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -980 0 0 {name=MEDGEP1 L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -950 0 1 {name=l115 lab=VDD}
-C {lab_pin.sym} 1620 -1010 0 1 {name=l116 lab=VDD}
-C {lab_pin.sym} 1580 -980 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 1620 -980 0 1 {name=l118 lab=VDD}
+C {lab_pin.sym} 1620 -950 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 1620 -1010 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 1580 -980 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 1620 -980 0 1 {name=l126 lab=VDD}
 T {array edge dummy} 1540 -938 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -810 0 0 {name=MEDGEP2 L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -780 0 1 {name=l119 lab=VDD}
-C {lab_pin.sym} 1620 -840 0 1 {name=l120 lab=VDD}
-C {lab_pin.sym} 1580 -810 0 0 {name=l121 lab=VDD}
-C {lab_pin.sym} 1620 -810 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 1620 -780 0 1 {name=l127 lab=VDD}
+C {lab_pin.sym} 1620 -840 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 1580 -810 0 0 {name=l129 lab=VDD}
+C {lab_pin.sym} 1620 -810 0 1 {name=l130 lab=VDD}
 T {array edge dummy} 1540 -768 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -640 0 0 {name=MEDGEN1 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -670 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1620 -610 0 1 {name=l124 lab=VSS}
-C {lab_pin.sym} 1580 -640 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 1620 -640 0 1 {name=l126 lab=VSS}
+C {lab_pin.sym} 1620 -670 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 1620 -610 0 1 {name=l132 lab=VSS}
+C {lab_pin.sym} 1580 -640 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 1620 -640 0 1 {name=l134 lab=VSS}
 T {array edge dummy} 1540 -598 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -470 0 0 {name=MEDGEN2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1620 -500 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1620 -440 0 1 {name=l128 lab=VSS}
-C {lab_pin.sym} 1580 -470 0 0 {name=l129 lab=VSS}
-C {lab_pin.sym} 1620 -470 0 1 {name=l130 lab=VSS}
+C {lab_pin.sym} 1620 -500 0 1 {name=l135 lab=VSS}
+C {lab_pin.sym} 1620 -440 0 1 {name=l136 lab=VSS}
+C {lab_pin.sym} 1580 -470 0 0 {name=l137 lab=VSS}
+C {lab_pin.sym} 1620 -470 0 1 {name=l138 lab=VSS}
 T {array edge dummy} 1540 -428 0 0 0.2 0.2 {}
 T {power-down clamps} 1860 -1100 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 1940 -980 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1900 -980 0 0 {name=l131 lab=EN}
-C {lab_pin.sym} 1980 -980 0 1 {name=l132 lab=ENB}
+C {lab_pin.sym} 1900 -980 0 0 {name=l139 lab=EN}
+C {lab_pin.sym} 1980 -980 0 1 {name=l140 lab=ENB}
 T {drives clamp gates only} 1860 -938 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -810 0 0 {name=MHI1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 -780 0 1 {name=l133 lab=VBP}
-C {lab_pin.sym} 1940 -840 0 1 {name=l134 lab=VDD}
-C {lab_pin.sym} 1900 -810 0 0 {name=l135 lab=EN}
-C {lab_pin.sym} 1940 -810 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 1940 -780 0 1 {name=l141 lab=VBP}
+C {lab_pin.sym} 1940 -840 0 1 {name=l142 lab=VDD}
+C {lab_pin.sym} 1900 -810 0 0 {name=l143 lab=EN}
+C {lab_pin.sym} 1940 -810 0 1 {name=l144 lab=VDD}
 T {minimum clamp, off when enabled} 1860 -768 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -640 0 0 {name=MHI2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 -610 0 1 {name=l137 lab=VBPC}
-C {lab_pin.sym} 1940 -670 0 1 {name=l138 lab=VDD}
-C {lab_pin.sym} 1900 -640 0 0 {name=l139 lab=EN}
-C {lab_pin.sym} 1940 -640 0 1 {name=l140 lab=VDD}
+C {lab_pin.sym} 1940 -610 0 1 {name=l145 lab=VBPC}
+C {lab_pin.sym} 1940 -670 0 1 {name=l146 lab=VDD}
+C {lab_pin.sym} 1900 -640 0 0 {name=l147 lab=EN}
+C {lab_pin.sym} 1940 -640 0 1 {name=l148 lab=VDD}
 T {minimum clamp, off when enabled} 1860 -598 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -470 0 0 {name=MHI3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 -440 0 1 {name=l141 lab=SOURCE_MID}
-C {lab_pin.sym} 1940 -500 0 1 {name=l142 lab=VDD}
-C {lab_pin.sym} 1900 -470 0 0 {name=l143 lab=EN}
-C {lab_pin.sym} 1940 -470 0 1 {name=l144 lab=VDD}
+C {lab_pin.sym} 1940 -440 0 1 {name=l149 lab=SOURCE_MID}
+C {lab_pin.sym} 1940 -500 0 1 {name=l150 lab=VDD}
+C {lab_pin.sym} 1900 -470 0 0 {name=l151 lab=EN}
+C {lab_pin.sym} 1940 -470 0 1 {name=l152 lab=VDD}
 T {minimum clamp, off when enabled} 1860 -428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -300 0 0 {name=MHI4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 -270 0 1 {name=l145 lab=SOURCE_OUT}
-C {lab_pin.sym} 1940 -330 0 1 {name=l146 lab=VDD}
-C {lab_pin.sym} 1900 -300 0 0 {name=l147 lab=EN}
-C {lab_pin.sym} 1940 -300 0 1 {name=l148 lab=VDD}
+C {lab_pin.sym} 1940 -270 0 1 {name=l153 lab=SOURCE_OUT}
+C {lab_pin.sym} 1940 -330 0 1 {name=l154 lab=VDD}
+C {lab_pin.sym} 1900 -300 0 0 {name=l155 lab=EN}
+C {lab_pin.sym} 1940 -300 0 1 {name=l156 lab=VDD}
 T {same rail as VDUMMY} 1860 -258 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -130 0 0 {name=MHI5 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 -100 0 1 {name=l149 lab=SINK_OUT}
-C {lab_pin.sym} 1940 -160 0 1 {name=l150 lab=VDD}
-C {lab_pin.sym} 1900 -130 0 0 {name=l151 lab=EN}
-C {lab_pin.sym} 1940 -130 0 1 {name=l152 lab=VDD}
+C {lab_pin.sym} 1940 -100 0 1 {name=l157 lab=SINK_OUT}
+C {lab_pin.sym} 1940 -160 0 1 {name=l158 lab=VDD}
+C {lab_pin.sym} 1900 -130 0 0 {name=l159 lab=EN}
+C {lab_pin.sym} 1940 -130 0 1 {name=l160 lab=VDD}
 T {same rail as VDUMMY} 1860 -88 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 40 0 0 {name=MLO1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 10 0 1 {name=l153 lab=VBN}
-C {lab_pin.sym} 1940 70 0 1 {name=l154 lab=VSS}
-C {lab_pin.sym} 1900 40 0 0 {name=l155 lab=ENB}
-C {lab_pin.sym} 1940 40 0 1 {name=l156 lab=VSS}
+C {lab_pin.sym} 1940 10 0 1 {name=l161 lab=VBN}
+C {lab_pin.sym} 1940 70 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 1900 40 0 0 {name=l163 lab=ENB}
+C {lab_pin.sym} 1940 40 0 1 {name=l164 lab=VSS}
 T {minimum clamp, off when enabled} 1860 82 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 210 0 0 {name=MLO2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 180 0 1 {name=l157 lab=VBNC}
-C {lab_pin.sym} 1940 240 0 1 {name=l158 lab=VSS}
-C {lab_pin.sym} 1900 210 0 0 {name=l159 lab=ENB}
-C {lab_pin.sym} 1940 210 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 1940 180 0 1 {name=l165 lab=VBNC}
+C {lab_pin.sym} 1940 240 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 1900 210 0 0 {name=l167 lab=ENB}
+C {lab_pin.sym} 1940 210 0 1 {name=l168 lab=VSS}
 T {minimum clamp, off when enabled} 1860 252 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 380 0 0 {name=MLO3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 350 0 1 {name=l161 lab=SINK_MID}
-C {lab_pin.sym} 1940 410 0 1 {name=l162 lab=VSS}
-C {lab_pin.sym} 1900 380 0 0 {name=l163 lab=ENB}
-C {lab_pin.sym} 1940 380 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 1940 350 0 1 {name=l169 lab=SINK_MID}
+C {lab_pin.sym} 1940 410 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 1900 380 0 0 {name=l171 lab=ENB}
+C {lab_pin.sym} 1940 380 0 1 {name=l172 lab=VSS}
 T {minimum clamp, off when enabled} 1860 422 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1920 550 0 0 {name=MLO4 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1940 520 0 1 {name=l165 lab=P_COPY_MID}
-C {lab_pin.sym} 1940 580 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 1900 550 0 0 {name=l167 lab=ENB}
-C {lab_pin.sym} 1940 550 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 1940 520 0 1 {name=l173 lab=P_COPY_MID}
+C {lab_pin.sym} 1940 580 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 1900 550 0 0 {name=l175 lab=ENB}
+C {lab_pin.sym} 1940 550 0 1 {name=l176 lab=VSS}
 T {no Vds on lvt cascode} 1860 592 0 0 0.2 0.2 {}
 T {wire loads} 2180 -1100 0 0 0.3 0.3 {}
 C {capa.sym} 2240 -980 0 0 {name=Cw_UP m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -1010 0 1 {name=l169 lab=UP}
-C {lab_pin.sym} 2240 -950 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 2240 -1010 0 1 {name=l177 lab=UP}
+C {lab_pin.sym} 2240 -950 0 1 {name=l178 lab=VSS}
 C {capa.sym} 2240 -860 0 0 {name=Cw_UPB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -890 0 1 {name=l171 lab=UPB}
-C {lab_pin.sym} 2240 -830 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 2240 -890 0 1 {name=l179 lab=UPB}
+C {lab_pin.sym} 2240 -830 0 1 {name=l180 lab=VSS}
 C {capa.sym} 2240 -740 0 0 {name=Cw_DN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -770 0 1 {name=l173 lab=DN}
-C {lab_pin.sym} 2240 -710 0 1 {name=l174 lab=VSS}
+C {lab_pin.sym} 2240 -770 0 1 {name=l181 lab=DN}
+C {lab_pin.sym} 2240 -710 0 1 {name=l182 lab=VSS}
 C {capa.sym} 2240 -620 0 0 {name=Cw_DNB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -650 0 1 {name=l175 lab=DNB}
-C {lab_pin.sym} 2240 -590 0 1 {name=l176 lab=VSS}
+C {lab_pin.sym} 2240 -650 0 1 {name=l183 lab=DNB}
+C {lab_pin.sym} 2240 -590 0 1 {name=l184 lab=VSS}
 C {capa.sym} 2240 -500 0 0 {name=Cw_VCTRL m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -530 0 1 {name=l177 lab=VCTRL}
-C {lab_pin.sym} 2240 -470 0 1 {name=l178 lab=VSS}
+C {lab_pin.sym} 2240 -530 0 1 {name=l185 lab=VCTRL}
+C {lab_pin.sym} 2240 -470 0 1 {name=l186 lab=VSS}
 C {capa.sym} 2240 -380 0 0 {name=Cw_VDUMMY m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -410 0 1 {name=l179 lab=VDUMMY}
-C {lab_pin.sym} 2240 -350 0 1 {name=l180 lab=VSS}
+C {lab_pin.sym} 2240 -410 0 1 {name=l187 lab=VDUMMY}
+C {lab_pin.sym} 2240 -350 0 1 {name=l188 lab=VSS}
 C {capa.sym} 2240 -260 0 0 {name=Cw_EN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -290 0 1 {name=l181 lab=EN}
-C {lab_pin.sym} 2240 -230 0 1 {name=l182 lab=VSS}
+C {lab_pin.sym} 2240 -290 0 1 {name=l189 lab=EN}
+C {lab_pin.sym} 2240 -230 0 1 {name=l190 lab=VSS}
 C {capa.sym} 2240 -140 0 0 {name=Cw_ICP m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -170 0 1 {name=l183 lab=ICP}
-C {lab_pin.sym} 2240 -110 0 1 {name=l184 lab=VSS}
+C {lab_pin.sym} 2240 -170 0 1 {name=l191 lab=ICP}
+C {lab_pin.sym} 2240 -110 0 1 {name=l192 lab=VSS}
 C {capa.sym} 2400 -980 0 0 {name=Cw_ENB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -1010 0 1 {name=l185 lab=ENB}
-C {lab_pin.sym} 2400 -950 0 1 {name=l186 lab=VSS}
+C {lab_pin.sym} 2400 -1010 0 1 {name=l193 lab=ENB}
+C {lab_pin.sym} 2400 -950 0 1 {name=l194 lab=VSS}
 C {capa.sym} 2400 -860 0 0 {name=Cw_VBP m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -890 0 1 {name=l187 lab=VBP}
-C {lab_pin.sym} 2400 -830 0 1 {name=l188 lab=VSS}
+C {lab_pin.sym} 2400 -890 0 1 {name=l195 lab=VBP}
+C {lab_pin.sym} 2400 -830 0 1 {name=l196 lab=VSS}
 C {capa.sym} 2400 -740 0 0 {name=Cw_VBPC m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -770 0 1 {name=l189 lab=VBPC}
-C {lab_pin.sym} 2400 -710 0 1 {name=l190 lab=VSS}
+C {lab_pin.sym} 2400 -770 0 1 {name=l197 lab=VBPC}
+C {lab_pin.sym} 2400 -710 0 1 {name=l198 lab=VSS}
 C {capa.sym} 2400 -620 0 0 {name=Cw_P_REF_MID m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -650 0 1 {name=l191 lab=P_REF_MID}
-C {lab_pin.sym} 2400 -590 0 1 {name=l192 lab=VSS}
+C {lab_pin.sym} 2400 -650 0 1 {name=l199 lab=P_REF_MID}
+C {lab_pin.sym} 2400 -590 0 1 {name=l200 lab=VSS}
 C {capa.sym} 2400 -500 0 0 {name=Cw_P_COPY_MID m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -530 0 1 {name=l193 lab=P_COPY_MID}
-C {lab_pin.sym} 2400 -470 0 1 {name=l194 lab=VSS}
+C {lab_pin.sym} 2400 -530 0 1 {name=l201 lab=P_COPY_MID}
+C {lab_pin.sym} 2400 -470 0 1 {name=l202 lab=VSS}
 C {capa.sym} 2400 -380 0 0 {name=Cw_VBNC m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -410 0 1 {name=l195 lab=VBNC}
-C {lab_pin.sym} 2400 -350 0 1 {name=l196 lab=VSS}
+C {lab_pin.sym} 2400 -410 0 1 {name=l203 lab=VBNC}
+C {lab_pin.sym} 2400 -350 0 1 {name=l204 lab=VSS}
 C {capa.sym} 2400 -260 0 0 {name=Cw_VBN m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -290 0 1 {name=l197 lab=VBN}
-C {lab_pin.sym} 2400 -230 0 1 {name=l198 lab=VSS}
+C {lab_pin.sym} 2400 -290 0 1 {name=l205 lab=VBN}
+C {lab_pin.sym} 2400 -230 0 1 {name=l206 lab=VSS}
 C {capa.sym} 2400 -140 0 0 {name=Cw_N_REF_MID m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -170 0 1 {name=l199 lab=N_REF_MID}
-C {lab_pin.sym} 2400 -110 0 1 {name=l200 lab=VSS}
+C {lab_pin.sym} 2400 -170 0 1 {name=l207 lab=N_REF_MID}
+C {lab_pin.sym} 2400 -110 0 1 {name=l208 lab=VSS}
 C {capa.sym} 2560 -980 0 0 {name=Cw_SOURCE_MID m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -1010 0 1 {name=l201 lab=SOURCE_MID}
-C {lab_pin.sym} 2560 -950 0 1 {name=l202 lab=VSS}
+C {lab_pin.sym} 2560 -1010 0 1 {name=l209 lab=SOURCE_MID}
+C {lab_pin.sym} 2560 -950 0 1 {name=l210 lab=VSS}
 C {capa.sym} 2560 -860 0 0 {name=Cw_SOURCE_OUT m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -890 0 1 {name=l203 lab=SOURCE_OUT}
-C {lab_pin.sym} 2560 -830 0 1 {name=l204 lab=VSS}
+C {lab_pin.sym} 2560 -890 0 1 {name=l211 lab=SOURCE_OUT}
+C {lab_pin.sym} 2560 -830 0 1 {name=l212 lab=VSS}
 C {capa.sym} 2560 -740 0 0 {name=Cw_SINK_MID m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -770 0 1 {name=l205 lab=SINK_MID}
-C {lab_pin.sym} 2560 -710 0 1 {name=l206 lab=VSS}
+C {lab_pin.sym} 2560 -770 0 1 {name=l213 lab=SINK_MID}
+C {lab_pin.sym} 2560 -710 0 1 {name=l214 lab=VSS}
 C {capa.sym} 2560 -620 0 0 {name=Cw_SINK_OUT m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -650 0 1 {name=l207 lab=SINK_OUT}
-C {lab_pin.sym} 2560 -590 0 1 {name=l208 lab=VSS}
+C {lab_pin.sym} 2560 -650 0 1 {name=l215 lab=SINK_OUT}
+C {lab_pin.sym} 2560 -590 0 1 {name=l216 lab=VSS}
+C {capa.sym} 2560 -500 0 0 {name=Cw_UP_GATE m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2560 -530 0 1 {name=l217 lab=UP_GATE}
+C {lab_pin.sym} 2560 -470 0 1 {name=l218 lab=VSS}
+C {capa.sym} 2560 -380 0 0 {name=Cw_UPB_GATE m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2560 -410 0 1 {name=l219 lab=UPB_GATE}
+C {lab_pin.sym} 2560 -350 0 1 {name=l220 lab=VSS}
+C {capa.sym} 2560 -260 0 0 {name=Cw_DN_GATE m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2560 -290 0 1 {name=l221 lab=DN_GATE}
+C {lab_pin.sym} 2560 -230 0 1 {name=l222 lab=VSS}
+C {capa.sym} 2560 -140 0 0 {name=Cw_DNB_GATE m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2560 -170 0 1 {name=l223 lab=DNB_GATE}
+C {lab_pin.sym} 2560 -110 0 1 {name=l224 lab=VSS}

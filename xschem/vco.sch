@@ -236,8 +236,8 @@ C {lab_pin.sym} 1340 2610 0 1 {name=l132 lab=VDD}
 C {lab_pin.sym} 1340 2640 0 1 {name=l133 lab=VDD}
 T {minimum hold} 1350 2680 0 0 0.2 0.2 {}
 T {While EN is low MNE1 opens stage 1 and N1 and VR are held at VDD, so every node rests at a rail
-without current. The ring then starts at full speed from the charged decoupling capacitors and
-settles within a few nanoseconds.} 0 2860 0 0 0.25 0.25 {}
+without current. The ring starts at once from the charged decoupling capacitors. Its frequency
+settles within about 15 ns, while VPC slews down from VDD.} 0 2860 0 0 0.25 0.25 {}
 T {----------------------------------------
 wire loads
 ----------------------------------------} 0 3060 0 0 0.3 0.3 {}
