@@ -186,25 +186,25 @@ C {sky130_stdcells/buf_2.sym} 1300 -470 0 0 {name=xddnb VGND=VSS VNB=VSS VPB=VDD
 C {lab_pin.sym} 1260 -470 0 0 {name=l105 lab=DNB}
 C {lab_pin.sym} 1340 -470 0 1 {name=l106 lab=DNB_GATE}
 T {same cell on all four} 1220 -428 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MSU L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MSU L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -270 0 1 {name=l107 lab=VCTRL}
 C {lab_pin.sym} 1300 -330 0 1 {name=l108 lab=SOURCE_OUT}
 C {lab_pin.sym} 1260 -300 0 0 {name=l109 lab=UPB_GATE}
 C {lab_pin.sym} 1300 -300 0 1 {name=l110 lab=VDD}
 T {wide, small drop at 1.2 V} 1220 -258 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 -130 0 0 {name=MSD L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -130 0 0 {name=MSD L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -100 0 1 {name=l111 lab=VDUMMY}
 C {lab_pin.sym} 1300 -160 0 1 {name=l112 lab=SOURCE_OUT}
 C {lab_pin.sym} 1260 -130 0 0 {name=l113 lab=UP_GATE}
 C {lab_pin.sym} 1300 -130 0 1 {name=l114 lab=VDD}
 T {wide, small drop at 1.2 V} 1220 -88 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 40 0 0 {name=MKU L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 40 0 0 {name=MKU L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 10 0 1 {name=l115 lab=VCTRL}
 C {lab_pin.sym} 1300 70 0 1 {name=l116 lab=SINK_OUT}
 C {lab_pin.sym} 1260 40 0 0 {name=l117 lab=DN_GATE}
 C {lab_pin.sym} 1300 40 0 1 {name=l118 lab=VSS}
 T {balances MSU dead time} 1220 82 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 210 0 0 {name=MKD L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 210 0 0 {name=MKD L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 180 0 1 {name=l119 lab=VDUMMY}
 C {lab_pin.sym} 1300 240 0 1 {name=l120 lab=SINK_OUT}
 C {lab_pin.sym} 1260 210 0 0 {name=l121 lab=DNB_GATE}
