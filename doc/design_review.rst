@@ -82,3 +82,31 @@ change made to the plan and the run that now covers it.
      - CI budgeted at 30 minutes on 8 cores, synth at 20 CPU minutes per
        corner, spo at two runs per sample.
      - The CI log prints each bench's ngspice time.
+
+2 Second review
+===============
+
+A second reading of the plan against the specification gave the case
+below. It is kept with its fix and cover in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR-1
+     - The closed-loop rows pass even with the loop open. synth presets
+       the filter to the VTUNE that its own search gives for 2.4 GHz, so a
+       PFD that never leaves reset leaves the VCO at the search's residual
+       error (a few hundred ppm), under the 500 ppm limit, and the
+       86.5 pF filter holds that voltage through the run.
+     - high
+     - The preset is 0.1 % above 2.4 GHz, found by a search accurate to
+       0.02 %. An open loop then reads at least 800 ppm and fails.
+     - synth prints preset_error_ppm (997.9 ppm at tt in the run of the
+       closed loop that read 145 ppm). A run with the loop opened on
+       purpose has not been made.

@@ -72,7 +72,7 @@ C {lab_pin.sym} 340 -950 0 1 {name=l35 lab=TAIL_P}
 C {lab_pin.sym} 340 -1010 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 300 -980 0 0 {name=l37 lab=VBP}
 C {lab_pin.sym} 340 -980 0 1 {name=l38 lab=VDD}
-T {110 uA tail} 260 -938 0 0 0.2 0.2 {}
+T {115 uA tail} 260 -938 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -810 0 0 {name=MP1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -780 0 1 {name=l39 lab=FOLD_N1}
 C {lab_pin.sym} 340 -840 0 1 {name=l40 lab=TAIL_P}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 340 -500 0 1 {name=l47 lab=TAIL_N}
 C {lab_pin.sym} 340 -440 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 300 -470 0 0 {name=l49 lab=VBN}
 C {lab_pin.sym} 340 -470 0 1 {name=l50 lab=VSS}
-T {130 uA tail} 260 -428 0 0 0.2 0.2 {}
+T {115 uA tail} 260 -428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -300 0 0 {name=MN1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 1 {name=l51 lab=FOLD_P1}
 C {lab_pin.sym} 340 -270 0 1 {name=l52 lab=TAIL_N}
@@ -145,13 +145,13 @@ C {lab_pin.sym} 660 10 0 1 {name=l83 lab=FOLD_N1}
 C {lab_pin.sym} 660 70 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 620 40 0 0 {name=l85 lab=VBN}
 C {lab_pin.sym} 660 40 0 1 {name=l86 lab=VSS}
-T {250 uA, both tails fold here} 580 82 0 0 0.2 0.2 {}
+T {225 uA, both tails fold here} 580 82 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 640 210 0 0 {name=MB2 L=0.5 W=55 nf=22 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 180 0 1 {name=l87 lab=FOLD_N2}
 C {lab_pin.sym} 660 240 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 620 210 0 0 {name=l89 lab=VBN}
 C {lab_pin.sym} 660 210 0 1 {name=l90 lab=VSS}
-T {250 uA, both tails fold here} 580 252 0 0 0.2 0.2 {}
+T {225 uA, both tails fold here} 580 252 0 0 0.2 0.2 {}
 T {compensation} 900 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 -980 0 0 {name=CC model=cap_mim_m3_1 W=38.6 L=38.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 -1010 0 1 {name=l91 lab=VDUMMY}

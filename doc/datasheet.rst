@@ -1,0 +1,145 @@
+.. ------------------------------------------------------------------
+.. datasheet.rst  --  burlock synthesizer datasheet
+.. ------------------------------------------------------------------
+
+=====================================
+burlock 2.4 GHz synthesizer datasheet
+=====================================
+
+1 Description
+=============
+
+burlock is an integer-N charge-pump synthesizer for the sky130 PDK. It
+multiplies a 20 MHz reference by 120 to give a 2.4 GHz carrier, works from a
+1.7 to 1.9 V supply between 0 and 70 C, and wakes from power-down in a fixed
+sequence of reference cycles.
+
+The phase-frequency detector drives a current-steering charge pump. Its
+175 uA are routed either to the loop filter (VCTRL) or to a dummy node
+(VDUMMY) and are never switched off while the pump is enabled. A
+folded-cascode unity-gain buffer holds VDUMMY at VCTRL, so the current
+sources see the same drain voltage in either position and no charge is
+shared when the current changes path. A third-order passive filter sets the
+tuning voltage (VTUNE) of a three-stage current-starved ring VCO, which is
+buffered into a 200 fF load and into a divider of three TSPC divide-by-2
+stages and a divide-by-15 counter of kit cells.
+
+2 Pins
+======
+
+The macro has the following pins.
+
+========== ========= ===============================================================
+Pin        Direction Function
+========== ========= ===============================================================
+VDD, VSS   supply    1.7 to 1.9 V
+REF        input     20 MHz reference, CMOS levels
+ENABLE     input     asynchronous, high to run, low for power-down
+IBIAS      input     10 uA sunk by the macro from an outside PMOS reference
+OUT        output    2.4 GHz carrier, rail to rail into 200 fF
+LOCK       output    high once the phase error has stayed in the window for 8 cycles
+========== ========= ===============================================================
+
+3 Blocks
+========
+
+Leaf blocks are xschem schematics in xschem/. The levels above them (pump,
+prescaler, divider and burlock) are SPICE in spice/. The blocks are listed
+below with their first-cut figures at tt, each from the bench named.
+
+=========== ================================================ ==========================================
+Block       Contents                                         First cut at tt (bench, schematic)
+=========== ================================================ ==========================================
+bias        IBIAS diode and mirrors for pump, buffer and VCO  part of every closed-loop run
+ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     REF to REF_PFD about 1.2 ns
+pfd         two dynamic flops with NAND reset                 reset pulse 196 ps, path skew 0.7 ps (pfd)
+lock_window width of (UP or DN) against a kit-cell delay      window 1.33 ns (lock_window)
+cp_core     cascoded mirrors, steering pairs                  175 uA (pump_dc)
+cp_buffer   folded-cascode unity-gain buffer                  phase margin (buffer_ac)
+loop_filter C2, R2 with C1, R3 with C3, hold divider          values in section 4
+vco         V-to-I, shared starved supply, keep-alive         2.4 GHz at VTUNE 0.757 V (vco)
+vco_buffer  separate chains to OUT and DIVCLK                 rail to rail at DIVCLK
+tspc_div2   TSPC divide-by-2 with reset                       divides 4.24 GHz by 120 with div15 (divider)
+div15       kit-cell counter by 15 and the start flop          as above
+=========== ================================================ ==========================================
+
+4 Loop
+======
+
+The loop is designed for about 1.7 MHz of bandwidth and 54 deg of phase
+margin at typical. Its values are given in the following table.
+
+=========================== ==========================
+Quantity                    Value
+=========================== ==========================
+Icp, N                      175 uA, 120
+R2, C1, C2                  4 kOhm, 80 pF, 5 pF
+R3, C3                      6 kOhm, 1.5 pF
+Kvco at tt near 2.4 GHz     about 2.2 GHz/V (vco)
+=========================== ==========================
+
+At ff_hot the VCO's gain near its 2.4 GHz point is about 7 GHz/V on the
+first cut, well above the 2.8 GHz/V for which the loop was designed. The
+loop is therefore wider and less damped there than planned.
+
+5 Wake-up and power-down
+========================
+
+The controller resets while ENABLE is low and releases its reset through a
+two-flop synchroniser on the gated reference. It then steps one reference
+cycle at a time through the states below.
+
+===== ======= ======= ====== ====== =========================================
+State EN_BIAS EN_PUMP EN_VCO EN_DIV Leaves after
+===== ======= ======= ====== ====== =========================================
+OFF   0       0       0      0      ENABLE high and two reference edges
+BIAS  1       0       0      0      one cycle
+PUMP  1       1       0      0      one cycle
+VCO   1       1       1      0      one cycle
+RUN   1       1       1      1      ENABLE low
+===== ======= ======= ====== ====== =========================================
+
+The divider starts its count on the reference rising edge after EN_DIV, and
+the PFD leaves reset on the following falling edge. REF reaches the PFD
+through a kit-cell replica of the start-to-FB latency, so the first pair
+compared is the next REF edge and the first full-count FB edge. LOCK rises
+after 8 consecutive in-window cycles and falls on an out-of-window cycle.
+
+In power-down a weak divider, switched directly by ENABLE, holds the filter
+near VDD/2, and every device whose gate sits on VCTRL or VTUNE has its DC
+path opened.
+
+6 Results
+=========
+
+The results of the last whole sign-off run are in the table of the README,
+which tools/results.py writes from that run. Every figure there is from the
+schematic netlists. No block is drawn yet, and the model is not built, so the
+rows that the specification judges on the model or on the extracted pump are
+listed in signoff/pending.
+
+7 Verification
+==============
+
+Every bench is an ngspice deck in bench/ except synth, which is a Python
+command that writes its own decks. The benches are listed in the following
+table.
+
+============ ======================================================== ===================================
+Bench        Run                                                      Prints
+============ ======================================================== ===================================
+synth        VCO search for a preset 0.1 % above 2.4 GHz, closed loop  freq_error_ppm, power_mw, vctrl_v,
+             from ENABLE to 0.5 us after the divider starts            first_edge_skew_ns
+pump_dc      up and down currents over VCTRL 0.5 to 1.2 V              mismatch_pct
+spo          PFD, pump and filter, two skews at VCTRL 0.5 and 1.2 V    offset_ps
+powerdown    ENABLE low, REF running, filter at five levels            idd_ua
+buffer_ac    cp_buffer loop gain with its load                         phase_margin_deg
+vco          start-up from VTUNE 0, tuning curve                       startup_ns, vtune_2g4_v
+divider      divider at 1.2 times the VCO maximum                      div_ratio
+pfd          reset pulse and path skew                                 reset_ps, path_skew_ps
+lock_window  FB skews of plus and minus 0.6, 2 and 20 ns               in_window_*
+============ ======================================================== ===================================
+
+The preset of synth is 0.1 % above 2.4 GHz on purpose. A loop that does not
+close then reads at least 800 ppm and fails the frequency row, while a
+working loop pulls the error well under 500 ppm.
