@@ -9,9 +9,19 @@ CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CTRL    := build/ctrl/burlock_ctrl.vvp
 
-.PHONY: all netlists ctrl typ test signoff model layout logic sweeps clean
+.PHONY: all deps netlists ctrl typ test signoff model layout logic sweeps clean
 
 all: netlists ctrl
+
+# ------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------------
 # Netlists and controller
@@ -42,13 +52,13 @@ build/ctrl/burlock_ctrl_gates.spice: build/ctrl/burlock_ctrl_gates.json tools/ga
 # ------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------
-typ: netlists ctrl
+typ: deps netlists ctrl
 	signoff sim $(CONFIG) synth --corner tt
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists ctrl
+signoff: deps netlists ctrl
 	signoff run $(CONFIG)
 
 # Not built yet: each is listed in signoff/pending

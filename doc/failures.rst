@@ -149,3 +149,55 @@ kept in the order in which they were met.
        which also includes a wait of up to one VCO period for the first
        DIVCLK edge.
      - Two dlygate4sd1_1 trim cells in the replica.
+   * - cp_core
+     - The source lost current above VCTRL 1 V.
+     - An lvt PMOS steering switch (W 2, L 0.35 um) had 3.5 kOhm on.
+     - Regular pfet at L 0.15 um, later 16 um behind a driver.
+   * - bias
+     - Only 8.7 uA flowed at ss_cold.
+     - The regular nfet input switch (W 2 um) starved.
+     - lvt nfet, W 4 um.
+   * - loop_filter
+     - The run stopped at ss on a model bin check.
+     - A hold nfet at W 0.42, L 20 um falls in a bin that is fatal there.
+     - W 1, L 20 um.
+   * - cp_buffer
+     - 19 dB of gain at 0.4 and 1.3 V.
+     - 45 kOhm cascode-bias resistors pushed the cascodes into triode.
+     - 30 kOhm.
+   * - cp_buffer
+     - 9 mV of offset at ff_hot.
+     - Short lvt cascodes.
+     - PMOS cascodes at L 1 um and a 3 pF compensation capacitor.
+   * - cp_buffer
+     - Its bias took 150 ns to settle.
+     - Large mirror units.
+     - L 0.5 um units. VDUMMY now settles about 100 ns after EN_PUMP.
+   * - cp_core
+     - 5.3 % mismatch at ss_cold and 1.2 V.
+     - The source ran out of headroom.
+     - Wider lvt cascodes and the cascode bias retuned.
+   * - cp_core
+     - 1 uA of power-down current at ff_hot.
+     - An lvt cascode with 1.9 V across it.
+     - Both sides clamped to one rail, and VDUMMY parks at VDD.
+   * - cp_core
+     - Static phase offset of 50 ps at tt and 100 ps at ss_cold with the
+       real PFD.
+     - The PFD's 190 ps pulses into 11 fF of switch gates reached only
+       0.33 V on UPB, and the dead time collapsed the source current.
+     - Matched buf_2 drivers inside cp_core and 16 um switches.
+   * - cp_core
+     - A static phase offset of -96 ps.
+     - Make-before-break drivers of and2/or2 cells with a buf_1 delay,
+       whose delay was close to the 190 ps pulse.
+     - Dropped.
+   * - bias
+     - The mirrors took 40 ns to settle.
+     - Large units.
+     - 2 um2 units, now 10 ns.
+   * - powerdown bench
+     - idd_ua read 10 uA high.
+     - The outside reference's diode branch was fed from the measured
+       supply.
+     - The reference has a supply of its own.

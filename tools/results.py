@@ -27,7 +27,9 @@ def worst(row, values):
     """The value farthest on the wrong side of the row's limits, with where it was taken."""
     def badness(entry):
         value = entry[0]
-        return max(value - row.get("max", value), row.get("min", value) - value)
+        over = value - row["max"] if "max" in row else float("-inf")
+        under = row["min"] - value if "min" in row else float("-inf")
+        return max(over, under)
     return max(values, key=badness)
 
 
