@@ -45,23 +45,24 @@ LOCK       output    high once the phase error has stayed in the window for 8 cy
 
 Leaf blocks are xschem schematics in xschem/. The levels above them (pump,
 prescaler, divider and burlock) are SPICE in spice/. The blocks are listed
-below with their first-cut figures at tt, each from the bench named.
+below with their first-cut figures at tt from the whole sign-off run of the
+schematic netlists, each from the bench named.
 
-=========== ================================================ ==========================================
-Block       Contents                                         First cut at tt (bench, schematic)
-=========== ================================================ ==========================================
-bias        IBIAS diode and mirrors for pump, buffer and VCO  part of every closed-loop run
-ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     REF to REF_PFD about 1.2 ns
-pfd         two dynamic flops with NAND reset                 reset pulse 196 ps, path skew 0.7 ps (pfd)
+=========== ================================================= ==============================================
+Block       Contents                                          First cut at tt (bench)
+=========== ================================================= ==============================================
+bias        IBIAS diode and mirrors for pump, buffer and VCO  part of every closed-loop run (synth)
+ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     first-pair skew 0.045 ns (synth)
+pfd         two dynamic flops with NAND reset                 reset pulse 195.7 ps, path skew 0.7 ps (pfd)
 lock_window width of (UP or DN) against a kit-cell delay      window 1.33 ns (lock_window)
-cp_core     cascoded mirrors, steering pairs                  175 uA (pump_dc)
-cp_buffer   folded-cascode unity-gain buffer                  phase margin (buffer_ac)
+cp_core     cascoded mirrors, steering pairs and drivers      up/down mismatch 3.2 % worst of 20 (pump_dc)
+cp_buffer   folded-cascode unity-gain buffer                  phase margin 76.1 deg (buffer_ac)
 loop_filter C2, R2 with C1, R3 with C3, hold divider          values in section 4
-vco         V-to-I, shared starved supply, keep-alive         2.4 GHz at VTUNE 0.757 V (vco)
-vco_buffer  separate chains to OUT and DIVCLK                 rail to rail at DIVCLK
+vco         V-to-I, shared starved supply, keep-alive         2.4 GHz at VTUNE 0.757 V, start-up 3.6 ns (vco)
+vco_buffer  separate chains to OUT and DIVCLK                 rail to rail at DIVCLK (vco)
 tspc_div2   TSPC divide-by-2 with reset                       divides 4.24 GHz by 120 with div15 (divider)
-div15       kit-cell counter by 15 and the start flop          as above
-=========== ================================================ ==========================================
+div15       kit-cell counter by 15 and the start flop         as above
+=========== ================================================= ==============================================
 
 4 Loop
 ======
@@ -75,12 +76,13 @@ Quantity                    Value
 Icp, N                      175 uA, 120
 R2, C1, C2                  4 kOhm, 80 pF, 5 pF
 R3, C3                      6 kOhm, 1.5 pF
-Kvco at tt near 2.4 GHz     about 2.2 GHz/V (vco)
+Kvco at tt near 2.4 GHz     about 2.2 GHz/V (vco sweep)
 =========================== ==========================
 
-At ff_hot the VCO's gain near its 2.4 GHz point is about 7 GHz/V on the
-first cut, well above the 2.8 GHz/V for which the loop was designed. The
-loop is therefore wider and less damped there than planned.
+The VCO gains above were read from block sweeps of the schematic at each
+corner. At ff_hot the gain near the 2.4 GHz point is about 7 GHz/V on the
+first cut, well above the 2.8 GHz/V for which the loop was designed, so the
+loop is wider and less damped there than planned.
 
 5 Wake-up and power-down
 ========================
@@ -111,6 +113,19 @@ path opened.
 
 6 Results
 =========
+
+The closed loop (bench synth) gave the figures below in the whole sign-off
+run of the schematic netlists, with the controller RTL co-simulated.
+
+================================ ========= ========= =========
+Figure                           tt        ss_cold   ff_hot
+================================ ========= ========= =========
+Preset error (ppm)               997.9     1000.7    1055.6
+Frequency error, last 4 cycles   498.9     135.9     289.0
+Power (mW)                       5.70      5.23      6.17
+First-pair skew (ns)             0.045     0.181     0.127
+VCTRL at lock (V)                0.798     0.769     0.784
+================================ ========= ========= =========
 
 The results of the last whole sign-off run are in the table of the README,
 which tools/results.py writes from that run. Every figure there is from the

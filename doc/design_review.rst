@@ -107,6 +107,8 @@ below. It is kept with its fix and cover in the same form.
      - high
      - The preset is 0.1 % above 2.4 GHz, found by a search accurate to
        0.02 %. An open loop then reads at least 800 ppm and fails.
-     - synth prints preset_error_ppm (997.9 ppm at tt in the run of the
-       closed loop that read 145 ppm). A run with the loop opened on
-       purpose has not been made.
+     - synth prints preset_error_ppm. In the whole sign-off run of the
+       schematic the presets were 997.9, 1000.7 and 1055.6 ppm at tt,
+       ss_cold and ff_hot, and the closed loop read 498.9, 135.9 and
+       289.0 ppm. A run with the loop opened on purpose has not been
+       made.

@@ -201,3 +201,19 @@ kept in the order in which they were met.
      - The outside reference's diode branch was fed from the measured
        supply.
      - The reference has a supply of its own.
+   * - synth
+     - At tt the closed loop read 498.9 ppm in the whole sign-off run,
+       just inside the 500 ppm limit (145 ppm in an earlier run, before
+       the pump's switch drivers were added).
+     - VCTRL dips by 5.5 mV while cp_buffer wakes with the PFD in reset
+       and recovers only in part before the first compared edge. The
+       charge (about 0.5 pC) is taken to be the buffer input pair's gate
+       charge as its tail node settles, which was not isolated. The VCO's
+       tuning path also lags VTUNE: between 200 and 240 ns its frequency
+       fell 190 ppm for each mV of VTUNE, against 909 ppm/mV static. The
+       loop therefore starts about 3000 ppm off instead of the 1000 ppm
+       of the preset. In the search, an XSPICE device in the deck and the
+       pump on the bias moved the frequency by no more than 8 ppm, and
+       driving VTUNE through the filter instead of a source moved it by
+       354 ppm.
+     - Not fixed yet. The row passes with no margin at tt.
