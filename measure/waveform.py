@@ -81,9 +81,11 @@ def mean_frequency(edges, start, stop, multiple=1):
     A clock whose periods alternate (a divider's first stage loads it differently on odd and even cycles)
     is measured over an even number of periods with multiple=2.
     """
+    if multiple < 1:
+        raise MeasureError(f"a whole multiple of periods needs multiple of at least 1, not {multiple}")
     inside = np.asarray(edges)[(np.asarray(edges) >= start) & (np.asarray(edges) <= stop)]
     periods = (inside.size - 1) // multiple * multiple
-    if periods < 2 or multiple < 1:
+    if periods < 2:
         raise MeasureError(f"fewer than two whole periods between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
     return periods / (inside[periods] - inside[0])
 

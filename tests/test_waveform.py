@@ -64,6 +64,11 @@ def test_too_few_edges_fail():
         mean_frequency(np.array([1e-9, 2e-9]), 0, 3e-9)
 
 
+def test_multiple_below_one_fails():
+    with pytest.raises(MeasureError):
+        mean_frequency(np.arange(10) * 1e-9, 0, 10e-9, multiple=0)
+
+
 def test_first_after():
     assert first_after([1e-9, 3e-9, 5e-9], 2e-9) == 3e-9
     with pytest.raises(MeasureError):
