@@ -52,7 +52,9 @@ dc vctrl 0.5 1.2 0.025
 let idn = -i(vctrl)
 let iup = dc1.iup
 
-let mismatch = 100 * abs(iup - idn) / ((iup + idn) / 2)
+* The average is taken as a magnitude, because a swapped switch input makes
+* it negative and would otherwise print a negative mismatch.
+let mismatch = 100 * abs(iup - idn) / abs((iup + idn) / 2)
 let mismatch_pct = vecmax(mismatch)
 
 * 0.9 V is point 16 of the sweep

@@ -29,10 +29,11 @@ xlf     VCTRL VTUNE VDD VDD 0 loop_filter
 cwin    IN_WINDOW 0 5f
 
 .ic v(vctrl)={level} v(xlf.zero)={level} v(vtune)={level}
-.save i(vcharge)
+.save i(vcharge) v(xpump.xcore.source_out) v(xpump.xcore.sink_out)
 .tran 5p 105n 0 20p
 
-* Charge of the second cycle, at two skews and two control voltages
+* Charge of the second cycle, and the swing of the steering common nodes
+* through its pulse, at two skews and two control voltages
 .control
 alterparam level = 0.5
 alterparam skew = -30p
@@ -40,6 +41,14 @@ reset
 run
 meas tran q_low_early integ i(vcharge) from=53n to=103n
 print q_low_early
+meas tran source_before_low_early find v(xpump.xcore.source_out) at=55n
+meas tran source_high_low_early   max  v(xpump.xcore.source_out) from=55n to=57n
+meas tran source_low_low_early    min  v(xpump.xcore.source_out) from=55n to=57n
+meas tran sink_before_low_early   find v(xpump.xcore.sink_out) at=55n
+meas tran sink_high_low_early     max  v(xpump.xcore.sink_out) from=55n to=57n
+meas tran sink_low_low_early      min  v(xpump.xcore.sink_out) from=55n to=57n
+print source_before_low_early source_high_low_early source_low_low_early
+print sink_before_low_early sink_high_low_early sink_low_low_early
 
 alterparam level = 0.5
 alterparam skew = 30p
@@ -47,6 +56,14 @@ reset
 run
 meas tran q_low_late integ i(vcharge) from=53n to=103n
 print q_low_late
+meas tran source_before_low_late find v(xpump.xcore.source_out) at=55n
+meas tran source_high_low_late   max  v(xpump.xcore.source_out) from=55n to=57n
+meas tran source_low_low_late    min  v(xpump.xcore.source_out) from=55n to=57n
+meas tran sink_before_low_late   find v(xpump.xcore.sink_out) at=55n
+meas tran sink_high_low_late     max  v(xpump.xcore.sink_out) from=55n to=57n
+meas tran sink_low_low_late      min  v(xpump.xcore.sink_out) from=55n to=57n
+print source_before_low_late source_high_low_late source_low_low_late
+print sink_before_low_late sink_high_low_late sink_low_low_late
 
 alterparam level = 1.2
 alterparam skew = -30p
@@ -54,6 +71,14 @@ reset
 run
 meas tran q_high_early integ i(vcharge) from=53n to=103n
 print q_high_early
+meas tran source_before_high_early find v(xpump.xcore.source_out) at=55n
+meas tran source_high_high_early   max  v(xpump.xcore.source_out) from=55n to=57n
+meas tran source_low_high_early    min  v(xpump.xcore.source_out) from=55n to=57n
+meas tran sink_before_high_early   find v(xpump.xcore.sink_out) at=55n
+meas tran sink_high_high_early     max  v(xpump.xcore.sink_out) from=55n to=57n
+meas tran sink_low_high_early      min  v(xpump.xcore.sink_out) from=55n to=57n
+print source_before_high_early source_high_high_early source_low_high_early
+print sink_before_high_early sink_high_high_early sink_low_high_early
 
 alterparam level = 1.2
 alterparam skew = 30p
@@ -61,5 +86,13 @@ reset
 run
 meas tran q_high_late integ i(vcharge) from=53n to=103n
 print q_high_late
+meas tran source_before_high_late find v(xpump.xcore.source_out) at=55n
+meas tran source_high_high_late   max  v(xpump.xcore.source_out) from=55n to=57n
+meas tran source_low_high_late    min  v(xpump.xcore.source_out) from=55n to=57n
+meas tran sink_before_high_late   find v(xpump.xcore.sink_out) at=55n
+meas tran sink_high_high_late     max  v(xpump.xcore.sink_out) from=55n to=57n
+meas tran sink_low_high_late      min  v(xpump.xcore.sink_out) from=55n to=57n
+print source_before_high_late source_high_high_late source_low_high_late
+print sink_before_high_late sink_high_high_late sink_low_high_late
 .endc
 .end

@@ -9,11 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.charge import worst_magnitude, zero_charge_skew  # noqa: E402
+from measure.charge import excursion, worst_magnitude, zero_charge_skew  # noqa: E402
 from measure.ngspice import printed  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 EARLY, LATE = -30e-12, 30e-12
+RUNS = ("low_early", "low_late", "high_early", "high_late")
 
 
 def offset_ps(text):
@@ -26,11 +27,24 @@ def offset_ps(text):
     return worst_magnitude(skews) * 1e12
 
 
+def common_excursion_mv(text):
+    """Largest swing of SOURCE_OUT or SINK_OUT from its level before the pulse, over the four runs, in mV."""
+    swings = []
+    for node in ("source", "sink"):
+        for run in RUNS:
+            levels = [printed(text, f"{node}_{kind}_{run}") for kind in ("before", "high", "low")]
+            swings.append(excursion(*levels))
+        print(f"{node}_excursion_mv = {max(swings[-len(RUNS):]) * 1e3:.1f}")
+    return worst_magnitude(swings) * 1e3
+
+
 def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     if not log.is_file():
         raise MeasureError(f"{log}: no run log")
-    print(f"offset_ps = {offset_ps(log.read_text(errors='replace')):.3f}")
+    text = log.read_text(errors="replace")
+    print(f"offset_ps = {offset_ps(text):.3f}")
+    print(f"common_excursion_mv = {common_excursion_mv(text):.1f}")
     return 0
 
 

@@ -30,3 +30,13 @@ def worst_magnitude(values):
     if not values or not all(math.isfinite(value) for value in values):
         raise MeasureError(f"no finite values to take the worst of: {values}")
     return max(abs(value) for value in values)
+
+
+def excursion(before, highest, lowest):
+    """Largest departure of a node from its level before a pulse, from its extremes during the pulse."""
+    values = (before, highest, lowest)
+    if not all(isinstance(value, (int, float, np.floating)) and math.isfinite(value) for value in values):
+        raise MeasureError(f"node levels must be finite numbers, not {values}")
+    if highest < lowest:
+        raise MeasureError(f"highest level {highest} lies below lowest level {lowest}")
+    return max(highest - before, before - lowest)

@@ -6,7 +6,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.charge import net_charge, worst_magnitude, zero_charge_skew
+from measure.charge import excursion, net_charge, worst_magnitude, zero_charge_skew
 from measure.waveform import MeasureError
 
 
@@ -54,3 +54,18 @@ def test_worst_magnitude_in_both_orders():
         worst_magnitude([])
     with pytest.raises(MeasureError):
         worst_magnitude([1.0, math.nan])
+
+
+def test_excursion_takes_the_larger_side():
+    assert excursion(1.15, 1.19, 1.08) == pytest.approx(0.07)
+    assert excursion(0.48, 0.61, 0.47) == pytest.approx(0.13)
+
+
+def test_excursion_of_a_still_node_is_zero():
+    assert excursion(0.8, 0.8, 0.8) == 0.0
+
+
+@pytest.mark.parametrize("levels", [(1.0, 0.9, 1.1), (1.0, math.inf, 0.9), (math.nan, 1.1, 0.9), ("1.0", 1.1, 0.9)])
+def test_unusable_levels_fail(levels):
+    with pytest.raises(MeasureError):
+        excursion(*levels)

@@ -46,3 +46,31 @@ def test_missing_charge_fails():
 def test_garbled_charge_fails():
     with pytest.raises(MeasureError):
         spo_offset.offset_ps(log(1e-12, 1e-12).replace("q_low_late = ", "q_low_late = x"))
+
+
+def levels(source_swing, sink_swing):
+    lines = []
+    for run in spo_offset.RUNS:
+        lines.append(f"source_before_{run} = 1.150000e+00")
+        lines.append(f"source_high_{run} = {1.15 + source_swing:.6e}")
+        lines.append(f"source_low_{run} = 1.140000e+00")
+        lines.append(f"sink_before_{run} = 7.700000e-01")
+        lines.append(f"sink_high_{run} = 7.800000e-01")
+        lines.append(f"sink_low_{run} = {0.77 - sink_swing:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_known_excursion():
+    assert spo_offset.common_excursion_mv(levels(0.045, 0.02)) == pytest.approx(45.0, abs=1e-3)
+    assert spo_offset.common_excursion_mv(levels(0.005, 0.083)) == pytest.approx(83.0, abs=1e-3)
+
+
+def test_worst_run_counts():
+    text = levels(0.03, 0.02).replace("sink_low_high_late = 7.500000e-01", "sink_low_high_late = 6.600000e-01")
+    assert spo_offset.common_excursion_mv(text) == pytest.approx(110.0, abs=1e-3)
+
+
+def test_missing_level_fails():
+    text = "\n".join(line for line in levels(0.03, 0.02).split("\n") if not line.startswith("sink_before_low_late"))
+    with pytest.raises(MeasureError):
+        spo_offset.common_excursion_mv(text)

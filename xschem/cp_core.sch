@@ -169,23 +169,55 @@ C {lab_pin.sym} 980 240 0 1 {name=l96 lab=SINK_MID}
 C {lab_pin.sym} 940 210 0 0 {name=l97 lab=VBNC}
 C {lab_pin.sym} 980 210 0 1 {name=l98 lab=VSS}
 T {seven cascode units} 900 252 0 0 0.2 0.2 {}
-T {steering pairs} 1220 -1100 0 0 0.3 0.3 {}
-C {sky130_stdcells/buf_2.sym} 1300 -980 0 0 {name=xdup VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1260 -980 0 0 {name=l99 lab=UP}
-C {lab_pin.sym} 1340 -980 0 1 {name=l100 lab=UP_GATE}
-T {same cell on all four} 1220 -938 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 1300 -810 0 0 {name=xdupb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1260 -810 0 0 {name=l101 lab=UPB}
-C {lab_pin.sym} 1340 -810 0 1 {name=l102 lab=UPB_GATE}
-T {same cell on all four} 1220 -768 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 1300 -640 0 0 {name=xddn VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1260 -640 0 0 {name=l103 lab=DN}
-C {lab_pin.sym} 1340 -640 0 1 {name=l104 lab=DN_GATE}
-T {same cell on all four} 1220 -598 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 1300 -470 0 0 {name=xddnb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 1260 -470 0 0 {name=l105 lab=DNB}
-C {lab_pin.sym} 1340 -470 0 1 {name=l106 lab=DNB_GATE}
-T {same cell on all four} 1220 -428 0 0 0.2 0.2 {}
+T {steering pairs and drivers} 1220 -1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -980 0 0 {name=MPSF L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -950 0 1 {name=ld1 lab=UPB_GATE}
+C {lab_pin.sym} 1300 -1010 0 1 {name=ld2 lab=VDD}
+C {lab_pin.sym} 1260 -980 0 0 {name=ld3 lab=UP}
+C {lab_pin.sym} 1300 -980 0 1 {name=ld4 lab=VDD}
+T {slow rise, MSU off last} 1220 -938 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -980 0 0 {name=MNSF L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -1010 0 1 {name=ld5 lab=UPB_GATE}
+C {lab_pin.sym} 1460 -950 0 1 {name=ld6 lab=VSS}
+C {lab_pin.sym} 1420 -980 0 0 {name=ld7 lab=UP}
+C {lab_pin.sym} 1460 -980 0 1 {name=ld8 lab=VSS}
+T {fast fall, MSU on first} 1380 -938 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -810 0 0 {name=MPSD L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -780 0 1 {name=ld9 lab=UP_GATE}
+C {lab_pin.sym} 1300 -840 0 1 {name=ld10 lab=VDD}
+C {lab_pin.sym} 1260 -810 0 0 {name=ld11 lab=UPB}
+C {lab_pin.sym} 1300 -810 0 1 {name=ld12 lab=VDD}
+T {slow rise, MSD off last} 1220 -768 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -810 0 0 {name=MNSD L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -840 0 1 {name=ld13 lab=UP_GATE}
+C {lab_pin.sym} 1460 -780 0 1 {name=ld14 lab=VSS}
+C {lab_pin.sym} 1420 -810 0 0 {name=ld15 lab=UPB}
+C {lab_pin.sym} 1460 -810 0 1 {name=ld16 lab=VSS}
+T {fast fall, MSD on first} 1380 -768 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -640 0 0 {name=MPKF L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -610 0 1 {name=ld17 lab=DN_GATE}
+C {lab_pin.sym} 1300 -670 0 1 {name=ld18 lab=VDD}
+C {lab_pin.sym} 1260 -640 0 0 {name=ld19 lab=DNB}
+C {lab_pin.sym} 1300 -640 0 1 {name=ld20 lab=VDD}
+T {fast rise, MKU on first} 1220 -598 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -640 0 0 {name=MNKF L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -670 0 1 {name=ld21 lab=DN_GATE}
+C {lab_pin.sym} 1460 -610 0 1 {name=ld22 lab=VSS}
+C {lab_pin.sym} 1420 -640 0 0 {name=ld23 lab=DNB}
+C {lab_pin.sym} 1460 -640 0 1 {name=ld24 lab=VSS}
+T {slow fall, MKU off last} 1380 -598 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1280 -470 0 0 {name=MPKD L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 -440 0 1 {name=ld25 lab=DNB_GATE}
+C {lab_pin.sym} 1300 -500 0 1 {name=ld26 lab=VDD}
+C {lab_pin.sym} 1260 -470 0 0 {name=ld27 lab=DN}
+C {lab_pin.sym} 1300 -470 0 1 {name=ld28 lab=VDD}
+T {fast rise, MKD on first} 1220 -428 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 -470 0 0 {name=MNKD L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1460 -500 0 1 {name=ld29 lab=DNB_GATE}
+C {lab_pin.sym} 1460 -440 0 1 {name=ld30 lab=VSS}
+C {lab_pin.sym} 1420 -470 0 0 {name=ld31 lab=DN}
+C {lab_pin.sym} 1460 -470 0 1 {name=ld32 lab=VSS}
+T {slow fall, MKD off last} 1380 -428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1280 -300 0 0 {name=MSU L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 -270 0 1 {name=l107 lab=VCTRL}
 C {lab_pin.sym} 1300 -330 0 1 {name=l108 lab=SOURCE_OUT}
@@ -203,13 +235,13 @@ C {lab_pin.sym} 1300 10 0 1 {name=l115 lab=VCTRL}
 C {lab_pin.sym} 1300 70 0 1 {name=l116 lab=SINK_OUT}
 C {lab_pin.sym} 1260 40 0 0 {name=l117 lab=DN_GATE}
 C {lab_pin.sym} 1300 40 0 1 {name=l118 lab=VSS}
-T {balances MSU dead time} 1220 82 0 0 0.2 0.2 {}
+T {mirror of MSU} 1220 82 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 210 0 0 {name=MKD L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 180 0 1 {name=l119 lab=VDUMMY}
 C {lab_pin.sym} 1300 240 0 1 {name=l120 lab=SINK_OUT}
 C {lab_pin.sym} 1260 210 0 0 {name=l121 lab=DNB_GATE}
 C {lab_pin.sym} 1300 210 0 1 {name=l122 lab=VSS}
-T {balances MSD dead time} 1220 252 0 0 0.2 0.2 {}
+T {mirror of MSD} 1220 252 0 0 0.2 0.2 {}
 T {dummies} 1540 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -980 0 0 {name=MEDGEP1 L=1 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 -950 0 1 {name=l123 lab=VDD}
@@ -294,76 +326,3 @@ C {lab_pin.sym} 1940 580 0 1 {name=l174 lab=VSS}
 C {lab_pin.sym} 1900 550 0 0 {name=l175 lab=ENB}
 C {lab_pin.sym} 1940 550 0 1 {name=l176 lab=VSS}
 T {no Vds on lvt cascode} 1860 592 0 0 0.2 0.2 {}
-T {wire loads} 2180 -1100 0 0 0.3 0.3 {}
-C {capa.sym} 2240 -980 0 0 {name=Cw_UP m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -1010 0 1 {name=l177 lab=UP}
-C {lab_pin.sym} 2240 -950 0 1 {name=l178 lab=VSS}
-C {capa.sym} 2240 -860 0 0 {name=Cw_UPB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -890 0 1 {name=l179 lab=UPB}
-C {lab_pin.sym} 2240 -830 0 1 {name=l180 lab=VSS}
-C {capa.sym} 2240 -740 0 0 {name=Cw_DN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -770 0 1 {name=l181 lab=DN}
-C {lab_pin.sym} 2240 -710 0 1 {name=l182 lab=VSS}
-C {capa.sym} 2240 -620 0 0 {name=Cw_DNB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -650 0 1 {name=l183 lab=DNB}
-C {lab_pin.sym} 2240 -590 0 1 {name=l184 lab=VSS}
-C {capa.sym} 2240 -500 0 0 {name=Cw_VCTRL m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -530 0 1 {name=l185 lab=VCTRL}
-C {lab_pin.sym} 2240 -470 0 1 {name=l186 lab=VSS}
-C {capa.sym} 2240 -380 0 0 {name=Cw_VDUMMY m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -410 0 1 {name=l187 lab=VDUMMY}
-C {lab_pin.sym} 2240 -350 0 1 {name=l188 lab=VSS}
-C {capa.sym} 2240 -260 0 0 {name=Cw_EN m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -290 0 1 {name=l189 lab=EN}
-C {lab_pin.sym} 2240 -230 0 1 {name=l190 lab=VSS}
-C {capa.sym} 2240 -140 0 0 {name=Cw_ICP m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 -170 0 1 {name=l191 lab=ICP}
-C {lab_pin.sym} 2240 -110 0 1 {name=l192 lab=VSS}
-C {capa.sym} 2400 -980 0 0 {name=Cw_ENB m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -1010 0 1 {name=l193 lab=ENB}
-C {lab_pin.sym} 2400 -950 0 1 {name=l194 lab=VSS}
-C {capa.sym} 2400 -860 0 0 {name=Cw_VBP m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -890 0 1 {name=l195 lab=VBP}
-C {lab_pin.sym} 2400 -830 0 1 {name=l196 lab=VSS}
-C {capa.sym} 2400 -740 0 0 {name=Cw_VBPC m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -770 0 1 {name=l197 lab=VBPC}
-C {lab_pin.sym} 2400 -710 0 1 {name=l198 lab=VSS}
-C {capa.sym} 2400 -620 0 0 {name=Cw_P_REF_MID m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -650 0 1 {name=l199 lab=P_REF_MID}
-C {lab_pin.sym} 2400 -590 0 1 {name=l200 lab=VSS}
-C {capa.sym} 2400 -500 0 0 {name=Cw_P_COPY_MID m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -530 0 1 {name=l201 lab=P_COPY_MID}
-C {lab_pin.sym} 2400 -470 0 1 {name=l202 lab=VSS}
-C {capa.sym} 2400 -380 0 0 {name=Cw_VBNC m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -410 0 1 {name=l203 lab=VBNC}
-C {lab_pin.sym} 2400 -350 0 1 {name=l204 lab=VSS}
-C {capa.sym} 2400 -260 0 0 {name=Cw_VBN m=1 value=4f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -290 0 1 {name=l205 lab=VBN}
-C {lab_pin.sym} 2400 -230 0 1 {name=l206 lab=VSS}
-C {capa.sym} 2400 -140 0 0 {name=Cw_N_REF_MID m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2400 -170 0 1 {name=l207 lab=N_REF_MID}
-C {lab_pin.sym} 2400 -110 0 1 {name=l208 lab=VSS}
-C {capa.sym} 2560 -980 0 0 {name=Cw_SOURCE_MID m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -1010 0 1 {name=l209 lab=SOURCE_MID}
-C {lab_pin.sym} 2560 -950 0 1 {name=l210 lab=VSS}
-C {capa.sym} 2560 -860 0 0 {name=Cw_SOURCE_OUT m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -890 0 1 {name=l211 lab=SOURCE_OUT}
-C {lab_pin.sym} 2560 -830 0 1 {name=l212 lab=VSS}
-C {capa.sym} 2560 -740 0 0 {name=Cw_SINK_MID m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -770 0 1 {name=l213 lab=SINK_MID}
-C {lab_pin.sym} 2560 -710 0 1 {name=l214 lab=VSS}
-C {capa.sym} 2560 -620 0 0 {name=Cw_SINK_OUT m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -650 0 1 {name=l215 lab=SINK_OUT}
-C {lab_pin.sym} 2560 -590 0 1 {name=l216 lab=VSS}
-C {capa.sym} 2560 -500 0 0 {name=Cw_UP_GATE m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -530 0 1 {name=l217 lab=UP_GATE}
-C {lab_pin.sym} 2560 -470 0 1 {name=l218 lab=VSS}
-C {capa.sym} 2560 -380 0 0 {name=Cw_UPB_GATE m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -410 0 1 {name=l219 lab=UPB_GATE}
-C {lab_pin.sym} 2560 -350 0 1 {name=l220 lab=VSS}
-C {capa.sym} 2560 -260 0 0 {name=Cw_DN_GATE m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -290 0 1 {name=l221 lab=DN_GATE}
-C {lab_pin.sym} 2560 -230 0 1 {name=l222 lab=VSS}
-C {capa.sym} 2560 -140 0 0 {name=Cw_DNB_GATE m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2560 -170 0 1 {name=l223 lab=DNB_GATE}
-C {lab_pin.sym} 2560 -110 0 1 {name=l224 lab=VSS}
