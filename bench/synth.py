@@ -6,13 +6,14 @@ import os
 import re
 import resource
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import ngspice  # noqa: E402
-from measure.waveform import (MeasureError, column, crossings, error_ppm, first_after,  # noqa: E402
+from measure.waveform import (MeasureError, column, crossings, error_ppm, first_after, largest,  # noqa: E402
                               mean_between, mean_frequency, mean_power, read_table)
 
 REFERENCE_HZ    = 20e6
@@ -21,11 +22,15 @@ TARGET_HZ       = REFERENCE_HZ * DIVIDE
 PRESET_OFFSET   = 1e-3
 SEARCH_ACCURACY = 2e-4
 SEARCH_RUNS     = 8
+SEARCH_WINDOW_S = (45e-9, 70e-9)
 CLOSED_LOOP_S   = 0.5e-6
 WINDOW_CYCLES   = 4
+MOVE_WINDOW_S   = 5e-9
+PROGRESS_S      = 50e-9
+HEARTBEAT_S     = 120
 ENABLE_AT_S     = 2e-9
 REF_DELAY_S     = 10e-9
-STOP_S          = 0.78e-6
+STOP_S          = 0.765e-6
 MINUTES         = 40
 STEP            = "2p"
 MAX_STEP        = "5p"
@@ -35,6 +40,11 @@ PRESET_NODES = ["vctrl", "xlf.zero", "vtune"]
 # The simulated VCO frequency moves by about 1000 ppm for each 3 ps of maximum step, so the search and the
 # closed loop share one time step. ngspice lowers trtol to 1 wherever an XSPICE device sits; xtrtol keeps the
 # default of 7 that the search runs with.
+#
+# The ring kicks back onto VTUNE and EN_VCO, and the frequency follows what drives them: EN_VCO from a kit
+# buf_2 instead of 1 kOhm moves it by about 3000 ppm, VTUNE through R3 and C3 instead of a source by about
+# 350 ppm. The search therefore drives both as the loop does, and waits out the enable's kick on C3 before
+# it measures.
 
 LEVELS = ["spice/prescaler.spice", "spice/divider.spice", "spice/pump.spice", "spice/burlock.spice"]
 
@@ -73,25 +83,26 @@ def environment():
 # VCO search
 # ------------------------------------------------------------------
 def vco_frequency(environment, vtune, index):
-    """Free-running VCO frequency at one VTUNE, with the loop's own bias, buffer and divider load."""
+    """Free-running VCO frequency at one VTUNE, with the loop's own bias, filter branch, enable driver and loads."""
     folder, vdd = environment["dir"], environment["vdd"]
     table = folder / f"search{index}.txt"
     deck = folder / f"search{index}.sp"
     deck.write_text(deck_head(f"VCO at VTUNE = {vtune:.6f} V", environment) + BIAS_SOURCE + OUT_LOAD + f"""\
 vdd    VDD VSS {vdd}
 vss    VSS 0 0
-vtune  VTUNE VSS {vtune:.6f}
+vtune  VTUNE_SRC VSS {vtune:.6f}
+xlf    VTUNE_SRC VTUNE VDD VDD VSS loop_filter
 vref   REFSRC VSS pulse(0 {vdd} 2n 200p 200p 24.8n 50n)
 rref   REFSRC REF_G 50
-venvco ENSRC VSS pwl(0 0 1n 0 1.2n {vdd})
-renvco ENSRC EN_VCO 1k
+venvco ENSRC VSS pwl(0 0 1n 0 1.05n {vdd})
+xenvco ENSRC VSS VSS VDD VDD EN_VCO sky130_fd_sc_hd__buf_2
 xbias  IBIAS VDD IVCO ICP IBUF VDD VSS bias
 xvco   VTUNE EN_VCO IVCO RING VDD VSS vco
 xvbuf  RING EN_VCO OUT DIVCLK VDD VSS vco_buffer
 xdiv   DIVCLK REF_G VDD START FB VDD VSS divider
 .options method=gear
 .save v(DIVCLK)
-.tran {STEP} 45n 0 {MAX_STEP}
+.tran {STEP} {SEARCH_WINDOW_S[1] * 1e9:.0f}n 0 {MAX_STEP}
 .control
 run
 set wr_vecnames
@@ -103,7 +114,9 @@ wrdata {table.name} v(DIVCLK)
     ngspice.run(deck, MINUTES)
     data = read_table(table)
     edges = crossings(data["time"], column(data, "v(divclk)"), vdd / 2)
-    return mean_frequency(edges, 20e-9, 45e-9, multiple=2)
+    frequency = mean_frequency(edges, *SEARCH_WINDOW_S, multiple=2)
+    print(f"search run {index}: VTUNE {vtune:.6f} V gives {frequency / 1e9:.6f} GHz", flush=True)
+    return frequency
 
 
 def search_preset(environment):
@@ -131,7 +144,7 @@ SAVED = ["v(xdut.divclk)", "v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.pfd_en)", "v
          "v(xdut.vtune)", "v(lock)", "i(vdd)"]
 
 
-def closed_loop(environment, vtune):
+def closed_loop(environment, vtune, stop=STOP_S, saved=SAVED, name="closed_loop"):
     """The whole macro from ENABLE to 0.5 us after the divider starts, filter preset to vtune."""
     # d_cosim sets the RTL inputs before its processes start, so a level held from time 0 is never seen as a
     # reset. ENABLE therefore falls once at 0.6 ns, as at the end of a frame, before it rises to start the run.
@@ -143,8 +156,8 @@ def closed_loop(environment, vtune):
     # ngspice lowers the case of sim_args, so the compiled controller is reached by a link in the run folder.
     (folder / "ctrl_cosim.spice").write_text(re.sub(r"\$ROOT/build/ctrl/burlock_ctrl\.vvp", "./ctrl.vvp", wrapper))
     held = " ".join(f"v(xdut.{node})={vtune:.6f}" for node in PRESET_NODES)
-    table = folder / "closed_loop.txt"
-    deck = folder / "closed_loop.sp"
+    table = folder / f"{name}.txt"
+    deck = folder / f"{name}.sp"
     deck.write_text(deck_head("burlock closed loop", environment) + '.include "ctrl_cosim.spice"\n' + BIAS_SOURCE + OUT_LOAD + f"""\
 vdd     VDD VSS {vdd}
 vss     VSS 0 0
@@ -156,24 +169,41 @@ xdut    VDD VSS REF ENABLE IBIAS OUT LOCK burlock
 clock   LOCK VSS 5f
 .ic {held}
 .options method=gear
-.save {" ".join(SAVED)}
-.tran {STEP} {STOP_S} 0 {MAX_STEP}
+.save {" ".join(saved)}
+.tran {STEP} {stop} 0 {MAX_STEP}
 .control
 set xtrtol=7
 run
 set wr_vecnames
 set wr_singlescale
-wrdata {table.name} {" ".join(SAVED)}
+wrdata {table.name} {" ".join(saved)}
 .endc
 .end
 """)
-    ngspice.run(deck, MINUTES)
+    # signoff's .spiceinit turns ngspice's own progress report off, so the run's wall time stands in for it.
+    started = time.monotonic()
+    reported = {"simulated": 0.0, "wall": started}
+
+    def progress(simulated):
+        now = time.monotonic()
+        if simulated is not None and simulated >= reported["simulated"] + PROGRESS_S:
+            reported["simulated"] = simulated
+            print(f"{name} at {simulated * 1e9:.0f} of {stop * 1e9:.0f} ns", flush=True)
+        elif simulated is None and now >= reported["wall"] + HEARTBEAT_S:
+            reported["wall"] = now
+            print(f"{name} still running after {(now - started) / 60:.0f} min", flush=True)
+
+    ngspice.run(deck, MINUTES, progress)
     return read_table(table)
 
 
-def figures(data, vdd):
+def divider_start(data, vdd):
+    return first_after(crossings(data["time"], column(data, "v(xdut.start)"), vdd / 2), 0.0)
+
+
+def figures(data, vdd, preset):
     time = data["time"]
-    start = first_after(crossings(time, column(data, "v(xdut.start)"), vdd / 2), 0.0)
+    start = divider_start(data, vdd)
     stop = start + CLOSED_LOOP_S
     if stop > time[-1]:
         raise MeasureError(f"the run ends {(stop - time[-1]) * 1e9:.1f} ns before the closed-loop window does")
@@ -186,15 +216,33 @@ def figures(data, vdd):
     first_ref = first_after(crossings(time, column(data, "v(xdut.ref_pfd)"), vdd / 2), enabled)
     first_fb = first_after(crossings(time, column(data, "v(xdut.fb)"), vdd / 2), enabled)
 
+    # The filter's move is averaged over the last few ns before the PFD first acts, which
+    # takes out the VCO's ripple on VTUNE.
+    first = min(first_ref, first_fb)
+    before = (first - MOVE_WINDOW_S, first)
+    moves = [mean_between(time, column(data, f"v(xdut.{node})"), *before) - preset for node in ("vctrl", "vtune")]
+
     return {
         "freq_error_ppm": abs(error_ppm(frequency, TARGET_HZ)),
         "freq_ghz": frequency / 1e9,
         "power_mw": 1e3 * mean_power(time, -column(data, "i(vdd)"), vdd, *window),
         "vctrl_v": mean_between(time, column(data, "v(xdut.vctrl)"), *window),
         "first_edge_skew_ns": abs(first_fb - first_ref) * 1e9,
+        "filter_move_mv": 1e3 * largest(moves),
         "divider_start_ns": start * 1e9,
         "lock_v": float(column(data, "v(lock)")[-1]),
     }
+
+
+def cycle_errors(data, vdd):
+    """Frequency error in each reference cycle of the closed loop, from the divider's start."""
+    time = data["time"]
+    start = divider_start(data, vdd)
+    references = crossings(time, column(data, "v(xdut.ref_pfd)"), vdd / 2)
+    references = references[references >= start][:round(CLOSED_LOOP_S * REFERENCE_HZ) + 1]
+    vco_edges = crossings(time, column(data, "v(xdut.divclk)"), vdd / 2)
+    return [error_ppm(mean_frequency(vco_edges, begin, end, multiple=2), TARGET_HZ)
+            for begin, end in zip(references[:-1], references[1:])]
 
 
 def main():
@@ -202,8 +250,10 @@ def main():
     vtune, preset_hz = search_preset(found)
     print(f"preset_vtune_v = {vtune:.6f}")
     print(f"preset_error_ppm = {error_ppm(preset_hz, TARGET_HZ):.1f}")
-    for name, value in figures(closed_loop(found, vtune), found["vdd"]).items():
+    data = closed_loop(found, vtune)
+    for name, value in figures(data, found["vdd"], vtune).items():
         print(f"{name} = {value:.6g}")
+    print("error in each reference cycle (ppm): " + " ".join(f"{value:+.0f}" for value in cycle_errors(data, found["vdd"])))
     print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 

@@ -1,4 +1,4 @@
-vco: start-up, tuning range and 2.4 GHz control voltage
+vco: start-up, tuning range, 2.4 GHz control voltage and drift
 * ------------------------------------------------------------------
 * vco.sp  --  VCO and buffer testbench
 * ------------------------------------------------------------------
@@ -184,6 +184,33 @@ if vtune_2g4_v > 0
   print prescaler_power_mw
 end
 print vtune_2g4_v
+
+* ------------------------------------------------------------------
+* Drift at the 2.4 GHz point after enable
+* ------------------------------------------------------------------
+* One reference cycle (50 ns) after EN against 110 to 150 ns, each over
+* an even number of DIVCLK periods
+let drift_ppm = -1
+if vtune_2g4_v > 0
+  alterparam vtune = $vx
+  reset
+  tran 5p 155n
+  let ton = -1
+  let ea = -1
+  let eb = -1
+  let sa = -1
+  let sb = -1
+  meas tran ton when v(en)=0.5*vsup rise=1
+  let tearly = ton + 50n
+  meas tran ea when v(divclk)=0.5*vsup rise=1 td=$&tearly
+  meas tran eb when v(divclk)=0.5*vsup rise=25 td=$&tearly
+  meas tran sa when v(divclk)=0.5*vsup rise=1 td=110n
+  meas tran sb when v(divclk)=0.5*vsup rise=97 td=110n
+  if (ton > 0) & (ea > tearly) & (eb > ea) & (sa > 110n) & (sb > sa)
+    let drift_ppm = abs(1e6 * (24 / (eb - ea)) / (96 / (sb - sa)) - 1e6)
+  end
+end
+print drift_ppm
 .endc
 
 .end

@@ -100,6 +100,14 @@ def cycle_frequencies(edges, reference_edges):
     return np.array(found)
 
 
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("largest needs one or more finite values")
+    return float(values[np.argmax(np.abs(values))])
+
+
 def error_ppm(frequency, target):
     if not (target > 0 and math.isfinite(frequency)):
         raise MeasureError("frequency and target must be finite and the target positive")

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from measure.waveform import (MeasureError, crossings, cycle_frequencies, error_ppm, first_after,
+from measure.ngspice import simulated_times
+from measure.waveform import (MeasureError, crossings, cycle_frequencies, error_ppm, first_after, largest,
                               mean_between, mean_frequency, mean_power, read_table)
 
 
@@ -91,6 +92,23 @@ def test_power_from_supply_current():
     assert mean_power(time, np.full(11, 2e-3), 1.8, 0, 1e-6) * 1e3 == pytest.approx(3.6)
 
 
+@pytest.mark.parametrize("values, expected", [
+    ([0.2, -0.5], -0.5),
+    ([-0.5, 0.2], -0.5),
+    ([0.5, -0.2], 0.5),
+    ([-0.2, 0.5], 0.5),
+    ([0.3], 0.3),
+])
+def test_largest_keeps_its_sign_in_either_order(values, expected):
+    assert largest(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.1, float("nan")], [[0.1, 0.2]]])
+def test_largest_of_nothing_or_garbage_fails(values):
+    with pytest.raises(MeasureError):
+        largest(values)
+
+
 def test_window_outside_the_run_fails():
     with pytest.raises(MeasureError):
         mean_between(np.linspace(0, 1, 11), np.zeros(11), 0.5, 2.0)
@@ -126,3 +144,16 @@ def test_garbled_tables_fail(tmp_path, text):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_table(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------
+# ngspice logs
+# ------------------------------------------------------------------
+def test_simulated_times_in_order():
+    text = " Reference value :  6.22725e-08\r Reference value :  1.19271e-07\rNo. of Data Rows : 9027\n"
+    assert simulated_times(text) == [6.22725e-08, 1.19271e-07]
+
+
+@pytest.mark.parametrize("text", ["", "Reference value : \n", "Reference value : abc\n", "value = 1e-9\n"])
+def test_log_without_simulated_times(text):
+    assert simulated_times(text) == []
