@@ -56,7 +56,7 @@ C {lab_pin.sym} 710 200 0 0 {name=l28 lab=STAGE2}
 C {lab_pin.sym} 790 200 0 1 {name=l29 lab=STAGE3}
 T {one per TSPC stage} 780 235 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 1000 220 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
-C {lab_pin.sym} 910 200 0 0 {name=l30 lab=TRIM2}
+C {lab_pin.sym} 910 200 0 0 {name=l30 lab=TRIM3}
 C {lab_pin.sym} 910 220 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 910 240 0 0 {name=l32 lab=CLEAR_B}
 C {lab_pin.sym} 1090 200 0 1 {name=l33 lab=COUNT}
@@ -135,6 +135,13 @@ C {sky130_stdcells/dlygate4sd1_1.sym} 750 360 0 0 {name=x31 VGND=VSS VNB=VSS VPB
 C {lab_pin.sym} 710 360 0 0 {name=l92 lab=TRIM1}
 C {lab_pin.sym} 790 360 0 1 {name=l93 lab=TRIM2}
 T {trim, first pair at tt} 780 395 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd1_1.sym} 950 360 0 0 {name=x32 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
+C {lab_pin.sym} 910 360 0 0 {name=l300 lab=TRIM2}
+C {lab_pin.sym} 990 360 0 1 {name=l301 lab=TRIM3}
+T {centres the first DIVCLK wait} 980 395 0 0 0.2 0.2 {}
+C {capa.sym} 2840 700 0 0 {name=Cw_TRIM3 m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2840 670 0 0 {name=l302 lab=TRIM3}
+C {lab_pin.sym} 2840 730 0 0 {name=l303 lab=VSS}
 C {capa.sym} 2600 700 0 0 {name=Cw_TRIM1 m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 2600 670 0 0 {name=l94 lab=TRIM1}
 C {lab_pin.sym} 2600 730 0 0 {name=l95 lab=VSS}

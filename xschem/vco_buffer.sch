@@ -104,19 +104,19 @@ T {200 fF in 50 ps} 470 1140 0 0 0.2 0.2 {}
 T {----------------------------------------
 DIVCLK chain
 ----------------------------------------} 0 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPD1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=MPD1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l53 lab=D1}
-C {lab_pin.sym} -20 1540 0 0 {name=l54 lab=RING}
+C {lab_pin.sym} -20 1540 0 0 {name=l54 lab=DIN}
 C {lab_pin.sym} 20 1510 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 1540 0 1 {name=l56 lab=VDD}
-T {trip point near VR/2} 30 1580 0 0 0.2 0.2 {}
+T {self-biased at its trip point} 30 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 220 1540 0 0 {name=MND1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 1510 0 1 {name=l57 lab=D1}
-C {lab_pin.sym} 200 1540 0 0 {name=l58 lab=RING}
+C {lab_pin.sym} 200 1540 0 0 {name=l58 lab=DIN}
 C {lab_pin.sym} 240 1570 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 240 1540 0 1 {name=l60 lab=VSS}
-T {trip point near VR/2} 250 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 1540 0 0 {name=MPD2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {self-biased at its trip point} 250 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 440 1540 0 0 {name=MPD2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 460 1570 0 1 {name=l61 lab=D2}
 C {lab_pin.sym} 420 1540 0 0 {name=l62 lab=D1}
 C {lab_pin.sym} 460 1510 0 1 {name=l63 lab=VDD}
@@ -128,31 +128,31 @@ C {lab_pin.sym} 640 1540 0 0 {name=l66 lab=EN}
 C {lab_pin.sym} 680 1510 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 680 1540 0 1 {name=l68 lab=VDD}
 T {static enable pull-up} 690 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 1540 0 0 {name=MND2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1540 0 0 {name=MND2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 900 1510 0 1 {name=l69 lab=D2}
 C {lab_pin.sym} 860 1540 0 0 {name=l70 lab=D1}
 C {lab_pin.sym} 900 1570 0 1 {name=l71 lab=XD}
 C {lab_pin.sym} 900 1540 0 1 {name=l72 lab=VSS}
-T {stacked, doubled} 910 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1540 0 0 {name=MND3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {stack sized for 5 GHz} 910 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1540 0 0 {name=MND3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1510 0 1 {name=l73 lab=XD}
 C {lab_pin.sym} 1080 1540 0 0 {name=l74 lab=EN}
 C {lab_pin.sym} 1120 1570 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 1120 1540 0 1 {name=l76 lab=VSS}
-T {stacked, doubled} 1130 1580 0 0 0.2 0.2 {}
+T {stack sized for 5 GHz} 1130 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 1540 0 0 {name=MND4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1340 1510 0 1 {name=l77 lab=XD}
 C {lab_pin.sym} 1300 1540 0 0 {name=l78 lab=ENB}
 C {lab_pin.sym} 1340 1570 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 1340 1540 0 1 {name=l80 lab=VSS}
 T {minimum hold} 1350 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 1540 0 0 {name=MPD5 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 1540 0 0 {name=MPD5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1560 1570 0 1 {name=l81 lab=DIVCLK}
 C {lab_pin.sym} 1520 1540 0 0 {name=l82 lab=D2}
 C {lab_pin.sym} 1560 1510 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 1560 1540 0 1 {name=l84 lab=VDD}
 T {drives first TSPC stage} 1570 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MND5 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=MND5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l85 lab=DIVCLK}
 C {lab_pin.sym} -20 1760 0 0 {name=l86 lab=D2}
 C {lab_pin.sym} 20 1790 0 1 {name=l87 lab=VSS}
@@ -197,3 +197,31 @@ C {lab_pin.sym} 440 2450 0 1 {name=l110 lab=VSS}
 C {capa.sym} 660 2420 0 0 {name=Cw_divclk m=1 value=3f footprint=1206 device="wire load"}
 C {lab_pin.sym} 660 2390 0 1 {name=l111 lab=DIVCLK}
 C {lab_pin.sym} 660 2450 0 1 {name=l112 lab=VSS}
+T {DIVCLK input coupling} 1740 1420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1540 0 0 {name=CIN model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 1510 0 1 {name=l113 lab=RING}
+C {lab_pin.sym} 1800 1570 0 1 {name=l114 lab=DIN}
+T {72 fF, RING swing at any level} 1740 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2020 1540 0 0 {name=RFB W=0.35 L=17.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2020 1510 0 1 {name=l115 lab=D1}
+C {lab_pin.sym} 2020 1570 0 1 {name=l116 lab=RFBM}
+C {lab_pin.sym} 2000 1540 0 0 {name=l117 lab=VSS}
+T {about 100 kOhm, 8 ns with CIN} 1960 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1540 0 0 {name=MSW L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1510 0 1 {name=l118 lab=RFBM}
+C {lab_pin.sym} 2260 1570 0 1 {name=l119 lab=DIN}
+C {lab_pin.sym} 2220 1540 0 0 {name=l120 lab=EN}
+C {lab_pin.sym} 2260 1540 0 1 {name=l121 lab=VSS}
+T {opens the bias in power-down} 2180 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2460 1540 0 0 {name=MCL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 1510 0 1 {name=l122 lab=DIN}
+C {lab_pin.sym} 2480 1570 0 1 {name=l123 lab=VSS}
+C {lab_pin.sym} 2440 1540 0 0 {name=l124 lab=ENB}
+C {lab_pin.sym} 2480 1540 0 1 {name=l125 lab=VSS}
+T {holds DIN low in power-down} 2400 1582 0 0 0.2 0.2 {}
+C {capa.sym} 1800 1740 0 0 {name=Cw_din m=1 value=1f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1710 0 1 {name=l126 lab=DIN}
+C {lab_pin.sym} 1800 1770 0 1 {name=l127 lab=VSS}
+C {capa.sym} 1800 1860 0 0 {name=Cw_rfbm m=1 value=0.5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1800 1830 0 1 {name=l128 lab=RFBM}
+C {lab_pin.sym} 1800 1890 0 1 {name=l129 lab=VSS}
