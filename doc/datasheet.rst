@@ -17,9 +17,11 @@ sequence of reference cycles.
 The phase-frequency detector drives a current-steering charge pump. Its
 175 uA are routed either to the loop filter (VCTRL) or to a dummy node
 (VDUMMY) and are never switched off while the pump is enabled. A
-folded-cascode unity-gain buffer holds VDUMMY at VCTRL, so the current
-sources see the same drain voltage in either position and no charge is
-shared when the current changes path. A third-order passive filter sets the
+folded-cascode unity-gain buffer with a class-AB output holds VDUMMY at
+VCTRL, so the current sources see the same drain voltage in either position
+and no charge is shared when the current changes path. Each steering pair is
+driven make-before-break, so a pair is never off on both sides, and the pump
+core is drawn in common centroid with dummies (figure 1). A third-order passive filter sets the
 tuning voltage (VTUNE) of a three-stage current-starved ring VCO, which is
 buffered into a 200 fF load and into a divider of three TSPC divide-by-2
 stages and a divide-by-15 counter of kit cells.
@@ -133,7 +135,23 @@ schematic netlists. No block is drawn yet, and the model is not built, so the
 rows that the specification judges on the model or on the extracted pump are
 listed in signoff/pending.
 
-7 Verification
+7 Layout
+========
+
+Only the pump core is drawn. layout/cp_core.tcl places it with the PDK's
+device generators in Magic: the source and sink mirrors are common-centroid
+rows of unit devices with the reference and copy at the centre and dummies at
+both ends, the steering pairs are interdigitated, and the up and down drivers
+are mirror images. Every bench of the synthesizer simulates its extracted
+netlist (capacitance only).
+
+.. figure:: cp_core_layout.png
+   :width: 60 %
+
+   Figure 1. The drawn pump core, rendered from build/layout/cp_core.gds by
+   tools/layout_png.py (generated).
+
+8 Verification
 ==============
 
 Every bench is an ngspice deck in bench/ except synth, which is a Python

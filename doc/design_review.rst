@@ -112,3 +112,159 @@ below. It is kept with its fix and cover in the same form.
        ss_cold and ff_hot, and the closed loop read 498.9, 135.9 and
        289.0 ppm. A run with the loop opened on purpose has not been
        made.
+
+3 Review of the first cut
+=========================
+
+The first cut was read as a design review, with its benches rerun and their
+waveforms read. The findings below are kept with their fixes and the runs
+that now cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FC-1
+     - spo at ss_cold, mismatch sample 13: the kit buf_2 in front of the
+       source's filter-side switch lost the 200 ps UPB pulse while the
+       dummy-side switch turned off, so both source switches were off,
+       only 7 uA reached VCTRL and the offset read 251.4 ps.
+     - high
+     - Each switch gate is driven by one skewed inverter from the PFD
+       output of the other polarity, strong on the edge that turns its
+       switch on and weak on the other, so both switches of a pair are
+       on at every transition. The PFD's output stages were widened to
+       drive them. The phase offset then rested on the buffer's offset
+       in the overlap, which the buffer of FC-3 was sized to cut.
+     - spo with 20 samples at every corner (row phase_offset) and the
+       largest excursion of the steering pairs' common nodes during a
+       pulse (project row steering_excursion).
+   * - FC-2
+     - synth at tt read 498.9 ppm against 500. The loop started 2,881 ppm
+       off: VTUNE stepped 6.3 mV at en_vco, VCTRL fell 10 mV with the PFD
+       in reset, and the VCO ran 2,300 ppm above the search's curve,
+       because the search measured it 20 to 45 ns after enable.
+     - high
+     - TAIL_P of the buffer is parked at VCTRL in power-down behind a
+       tail switch and the folding nodes are clamped, and a 33 fF MIM
+       capacitor nulls the charge left, so the filter moves less than
+       0.1 mV at wake-up. The search drives EN_VCO and VTUNE as the
+       loop does and measures 45 to 70 ns after enable. The first-pair
+       skew is the wait for the first DIVCLK edge after START, anywhere
+       in one VCO period, which a fixed replica can only centre (a third
+       trim cell); the 0.15 ns row stays open.
+     - synth prints filter_move_mv (project row filter_move, 0.3 mV),
+       vco prints drift_ppm (vco_drift, 50 ppm), first_edge_skew held to
+       0.15 ns, and freq_margin holds freq_error_ppm to 375 ppm at every
+       corner.
+   * - FC-3
+     - buffer_ac judged one control voltage (0.9 V) in the lock state
+       only. With the pump steered to one side the buffer must carry
+       175 uA, and the first cut could not: VDUMMY sat 300 to 480 mV
+       from VCTRL with no loop gain left at 0.5 and 1.2 V.
+     - medium
+     - cp_buffer gains a class-AB output stage with a floating bias pair
+       and cascode compensation, so it sources and sinks well over
+       175 uA with a few mV of offset. buffer_ac takes the worst of VCTRL
+       0.5, 0.9 and 1.2 V in the lock, UP-only and DN-only states.
+     - buffer_ac at every corner (row buffer_stability); buffer_step
+       prints the largest move of VDUMMY against VCTRL through 1 ns
+       single-sided pulses and the lock-state pulse, and the time to
+       settle within 1 mV (project rows buffer_track and buffer_settle).
+   * - FC-4
+     - divider_margin drove the divider from kit inverters because the
+       DIVCLK chain of vco_buffer topped out near 4.0 GHz at tt. Driven
+       through the chain at 1.2 times the ceiling, DIVCLK swung from 0 to
+       0.78 V only and nothing was counted.
+     - medium
+     - A faster DIVCLK chain (first stage for near 50 % duty from the
+       1.4 V swing of RING, wider NAND stack and last stage).
+     - divider bench drives vco_buffer's RING input from a source with
+       RING's levels at 1.2 times the corner's ceiling (row
+       divider_margin).
+   * - FC-5
+     - The clean-clone CI took about 35 minutes on 8 cores, with synth at
+       23 to 34 CPU minutes a corner against 20.
+     - medium
+     - Not fixed. The 260 ns before the divider starts cost a third of
+       the closed loop at the loop's 5 ps step and cannot run coarser
+       (ngspice keeps the .tran step through each resume, and the
+       controller's state cannot be carried into a second run); d_cosim
+       costs only 4 %. synth's time limit is raised and the time is
+       listed as open.
+     - The CI log prints each bench's CPU time and their sum.
+   * - FC-6
+     - LOCK rose at tt while the VCO was still 284 ppm off, and the
+       window's verdict can be stale when UP stays high across reference
+       edges.
+     - medium
+     - The controller bench and the model are to measure the frequency
+       error when LOCK rises and LOCK's behaviour with FB at 0.5, 0.99,
+       1.01 and 2 times the reference.
+     - Not yet covered: the controller bench and the model are not built.
+
+4 Review of the plan for corners, layout, model and logic
+=========================================================
+
+The plan for the corners, the drawn pump core, the model and the logic was
+read against the specification and the locked limits. The findings and
+their cover are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - With each closed-loop sub-budget just met at tt (0.1 % preset,
+       0.3 ns first-pair skew, 0.5 mV filter move, 100 ppm VCO drift),
+       the loop adds up to about 410 ppm against the 375 ppm margin row.
+     - high
+     - First-pair skew 0.15 ns, filter move 0.3 mV and VCO drift 50 ppm.
+       With the preset these add up to about 300 ppm at each corner by
+       the loop's linear arithmetic, written beside the rows in
+       signoff/burlock.toml.
+     - Project rows first_edge_skew, filter_move, vco_drift and
+       freq_margin (synth and vco, every corner).
+   * - RV-2
+     - synth's closed loop moves VCTRL by only a few mV, so a model whose
+       pump current is zero, halved or doubled still agrees within 20 mV.
+     - high
+     - A project row compares the model's PFD, pump and filter with the
+       transistors over 20 cycles of a fixed 1 ns skew, and make sweeps
+       compares the full wake-up run with the model.
+     - Not yet covered: the model is not built.
+   * - RV-3
+     - The crossings left out passives against transistors, where the
+       VCO's degeneration resistor and the buffer's MIM capacitors move
+       beyond both locked corners.
+     - medium
+     - sweeps/crossings.toml adds ss devices with resistors and
+       capacitors low and ff devices with them high, for make sweeps
+       only.
+     - make sweeps, recorded in runs/crossings.md.
+   * - RV-4
+     - If drawing the core also ran its LVS, the layout fault's build
+       would stop on the very mismatch it plants, and CI would sign the
+       core off twice.
+     - medium
+     - make draw only draws; make layout adds the core's sign-off and
+       extraction for the user.
+     - The fault fault_layout of signoff/cp_core.toml, built by make
+       draw.
+   * - RV-5
+     - If REF stops after lock, nothing is clocked, so LOCK stays high
+       while the VCO falls to its keep-alive frequency.
+     - medium
+     - A reference-loss detector clocked by FB clears LOCK within 3 FB
+       periods of the last reference edge.
+     - Not yet covered: the controller bench and the model are not built.

@@ -84,26 +84,35 @@ make typ     # netlists, controller build, closed loop at typical: frequency, co
 make test    # the measurement scripts' known-answer tests
 ```
 
-| Target        | What it runs                                                                 |
-|---------------|------------------------------------------------------------------------------|
-| `make typ`    | the whole synthesizer closed-loop at typical (bench synth)                   |
-| `make test`   | pytest on measure/, the bench scripts and the gate-netlist converter         |
-| `make signoff`| `signoff run signoff/burlock.toml`, every bench at every corner              |
+| Target        | What it runs                                                                  |
+|---------------|-------------------------------------------------------------------------------|
+| `make typ`    | the whole synthesizer closed-loop at typical (bench synth), with its progress |
+| `make test`   | pytest on measure/, the bench scripts, the sweep records and the gate-netlist converter |
+| `make draw`   | the pump core drawn by Magic into build/layout/, with no check               |
+| `make layout` | draw, then the core's DRC, LVS, extraction and row (`signoff/cp_core.toml`)  |
+| `make sweeps` | the pump's mismatch sweep (200 samples a corner) and the crossings, into runs/ |
+| `make signoff`| `signoff run signoff/burlock.toml`, every bench at every corner               |
 
-`make model`, `make layout`, `make logic` and `make sweeps` are not built yet and stop with an
-error. Every part of the specification that is not built, and every row not met, is listed in
+`make model` and `make logic` are not built yet and stop with an error. `make sweeps` does not yet
+have the model's parts (the full wake-up run against the model and the long spur run) and says so.
+Every part of the specification that is not built, and every row not met, is listed in
 signoff/pending, which CI prints.
+
+The drawn pump core enters every bench of the synthesizer through the layout key of cp_core in
+signoff/burlock.toml, so those benches simulate its extracted netlist (capacitance only).
 
 ## 5 Tools
 
 The benches run ngspice 45 with the sky130 models, xschem writes the leaf netlists, and Icarus
 Verilog runs the controller RTL inside ngspice through d_cosim. Yosys maps the controller to kit
-cells for the power-down bench, where d_cosim would draw no supply current. Python 3 with numpy
-and scipy takes the measurements.
+cells for the power-down bench, where d_cosim would draw no supply current. Magic draws the pump
+core from layout/cp_core.tcl with the PDK's device generators, and KLayout renders its picture.
+Python 3 with numpy and scipy takes the measurements.
 
 Sign-off uses `signoff`, a tool that the project needs and that is installed on the build machine.
 `signoff run signoff/burlock.toml` simulates every bench at the typical, slow and fast corners and
-holds each figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is
+holds each figure to the specification. `signoff run signoff/cp_core.toml` checks the drawn pump
+core (DRC, LVS, extraction and its mismatch row). The last line of each run is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the pending list.
 
 ## 6 Files
@@ -112,11 +121,14 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 |-----------|-----------------------------------------------------------------------|
 | xschem/   | leaf cells, one schematic each                                        |
 | spice/    | hand-written levels above the leaves: pump, prescaler, divider, burlock |
+| layout/   | Magic script that draws the pump core                                  |
 | rtl/      | wake-up controller, SystemVerilog                                     |
 | flow/     | controller synthesis script (Yosys)                                   |
-| tools/    | gate netlist to SPICE, results table, bench times                     |
+| tools/    | gate netlist to SPICE, results table, bench times, sweeps, layout picture |
 | bench/    | ngspice decks and the closed-loop bench script                        |
 | measure/  | waveform measurements (Python)                                        |
 | tests/    | known-answer tests, test inputs (cases/) and outside files (fixtures/) |
-| signoff/  | sign-off configuration, locked limits and the pending list            |
+| signoff/  | sign-off configurations, locked limits and the pending list           |
+| sweeps/   | the sweep-only configuration of the crossing corners                   |
+| runs/     | sweep records written by tools/sweeps.py                               |
 | doc/      | datasheet, design review and design failures                          |
