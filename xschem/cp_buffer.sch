@@ -60,7 +60,7 @@ C {lab_pin.sym} 20 240 0 1 {name=l28 lab=N_REF_MID}
 C {lab_pin.sym} -20 210 0 0 {name=l29 lab=VBNC}
 C {lab_pin.sym} 20 210 0 1 {name=l30 lab=VSS}
 T {cascode, unit density} -60 252 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=MRN L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 380 0 0 {name=MRN L=0.75 W=3.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 350 0 1 {name=l31 lab=N_REF_MID}
 C {lab_pin.sym} 20 410 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} -20 380 0 0 {name=l33 lab=VBN}
@@ -72,37 +72,37 @@ C {lab_pin.sym} 340 -950 0 1 {name=l35 lab=TAIL_PS}
 C {lab_pin.sym} 340 -1010 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 300 -980 0 0 {name=l37 lab=VBP}
 C {lab_pin.sym} 340 -980 0 1 {name=l38 lab=VDD}
-T {80 uA tail} 260 -938 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -810 0 0 {name=MP1 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {100 uA tail} 260 -938 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -810 0 0 {name=MP1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -780 0 1 {name=l39 lab=FOLD_N1}
 C {lab_pin.sym} 340 -840 0 1 {name=l40 lab=TAIL_P}
 C {lab_pin.sym} 300 -810 0 0 {name=l41 lab=VDUMMY}
 C {lab_pin.sym} 340 -810 0 1 {name=l42 lab=VDD}
-T {lvt, lower input range, large for offset} 260 -768 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -640 0 0 {name=MP2 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, lower input range} 260 -768 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -640 0 0 {name=MP2 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -610 0 1 {name=l43 lab=FOLD_N2}
 C {lab_pin.sym} 340 -670 0 1 {name=l44 lab=TAIL_P}
 C {lab_pin.sym} 300 -640 0 0 {name=l45 lab=VCTRL}
 C {lab_pin.sym} 340 -640 0 1 {name=l46 lab=VDD}
-T {lvt, lower input range, large for offset} 260 -598 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -470 0 0 {name=MTN L=1 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {lvt, lower input range} 260 -598 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -470 0 0 {name=MTN L=0.75 W=37.5 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -500 0 1 {name=l47 lab=TAIL_N}
 C {lab_pin.sym} 340 -440 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 300 -470 0 0 {name=l49 lab=VBN}
 C {lab_pin.sym} 340 -470 0 1 {name=l50 lab=VSS}
 T {100 uA tail} 260 -428 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -300 0 0 {name=MN1 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -300 0 0 {name=MN1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -330 0 1 {name=l51 lab=FOLD_P1}
 C {lab_pin.sym} 340 -270 0 1 {name=l52 lab=TAIL_N}
 C {lab_pin.sym} 300 -300 0 0 {name=l53 lab=VDUMMY}
 C {lab_pin.sym} 340 -300 0 1 {name=l54 lab=VSS}
-T {lvt, upper input range, large for offset} 260 -258 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -130 0 0 {name=MN2 L=2 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt, upper input range} 260 -258 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 -130 0 0 {name=MN2 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 -160 0 1 {name=l55 lab=FOLD_P2}
 C {lab_pin.sym} 340 -100 0 1 {name=l56 lab=TAIL_N}
 C {lab_pin.sym} 300 -130 0 0 {name=l57 lab=VCTRL}
 C {lab_pin.sym} 340 -130 0 1 {name=l58 lab=VSS}
-T {lvt, upper input range, large for offset} 260 -88 0 0 0.2 0.2 {}
+T {lvt, upper input range} 260 -88 0 0 0.2 0.2 {}
 T {folded cascode} 580 -1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -980 0 0 {name=MT1 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -950 0 1 {name=l59 lab=FOLD_P1}
@@ -140,18 +140,18 @@ C {lab_pin.sym} 660 -100 0 1 {name=l80 lab=FOLD_N2}
 C {lab_pin.sym} 620 -130 0 0 {name=l81 lab=VBNC}
 C {lab_pin.sym} 660 -130 0 1 {name=l82 lab=VSS}
 T {density as MRNC} 580 -88 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 40 0 0 {name=MB1 L=1 W=65 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 40 0 0 {name=MB1 L=0.75 W=48.75 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 10 0 1 {name=l83 lab=FOLD_N1}
 C {lab_pin.sym} 660 70 0 1 {name=l84 lab=VSS}
 C {lab_pin.sym} 620 40 0 0 {name=l85 lab=VBN}
 C {lab_pin.sym} 660 40 0 1 {name=l86 lab=VSS}
-T {130 uA, long: low gm for offset} 580 82 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 210 0 0 {name=MB2 L=1 W=65 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {140 uA, long: low gm for offset} 580 82 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 210 0 0 {name=MB2 L=0.75 W=48.75 nf=13 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 180 0 1 {name=l87 lab=FOLD_N2}
 C {lab_pin.sym} 660 240 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 620 210 0 0 {name=l89 lab=VBN}
 C {lab_pin.sym} 660 210 0 1 {name=l90 lab=VSS}
-T {130 uA, long: low gm for offset} 580 252 0 0 0.2 0.2 {}
+T {140 uA, long: low gm for offset} 580 252 0 0 0.2 0.2 {}
 T {power-down clamps} 1220 -1100 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 1300 -980 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}
 C {lab_pin.sym} 1260 -980 0 0 {name=l93 lab=EN}
@@ -281,7 +281,7 @@ C {lab_pin.sym} 1980 -610 0 1 {name=l173 lab=GN}
 C {lab_pin.sym} 1980 -670 0 1 {name=l174 lab=GP}
 C {lab_pin.sym} 1940 -640 0 0 {name=l175 lab=VFP}
 C {lab_pin.sym} 1980 -640 0 1 {name=l176 lab=VDD}
-T {lvt floating bias, 4x MPR2} 1900 -598 0 0 0.2 0.2 {}
+T {lvt floating bias, 4x MPR2, long and narrow for power-down leakage} 1900 -598 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1960 -470 0 0 {name=MFN L=0.3 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1980 -440 0 1 {name=l177 lab=GN}
 C {lab_pin.sym} 1980 -500 0 1 {name=l178 lab=GP}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 2300 -950 0 1 {name=l185 lab=VFN}
 C {lab_pin.sym} 2300 -1010 0 1 {name=l186 lab=VDD}
 C {lab_pin.sym} 2260 -980 0 0 {name=l187 lab=VBP}
 C {lab_pin.sym} 2300 -980 0 1 {name=l188 lab=VDD}
-T {two unit copies, 20 uA} 2220 -938 0 0 0.2 0.2 {}
+T {two unit copies} 2220 -938 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 -810 0 0 {name=MNR2 L=0.3 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2300 -780 0 1 {name=l189 lab=NQ1}
 C {lab_pin.sym} 2300 -840 0 1 {name=l190 lab=VFN}
@@ -315,12 +315,12 @@ C {lab_pin.sym} 2300 -670 0 1 {name=l194 lab=NQ1}
 C {lab_pin.sym} 2260 -640 0 0 {name=l195 lab=NQ1}
 C {lab_pin.sym} 2300 -640 0 1 {name=l196 lab=VSS}
 T {replica of MON} 2220 -598 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 -470 0 0 {name=MQN L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 -470 0 0 {name=MQN L=0.75 W=7.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2300 -440 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 2300 -500 0 1 {name=l198 lab=VFP}
 C {lab_pin.sym} 2260 -470 0 0 {name=l199 lab=VBN}
 C {lab_pin.sym} 2300 -470 0 1 {name=l200 lab=VSS}
-T {two unit copies, 20 uA} 2220 -428 0 0 0.2 0.2 {}
+T {two unit copies} 2220 -428 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2280 -300 0 0 {name=MPR2 L=0.5 W=3.333 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2300 -270 0 1 {name=l201 lab=VFP}
 C {lab_pin.sym} 2300 -330 0 1 {name=l202 lab=PQ1}

@@ -213,12 +213,12 @@ C {lab_pin.sym} 2260 1570 0 1 {name=l119 lab=DIN}
 C {lab_pin.sym} 2220 1540 0 0 {name=l120 lab=EN}
 C {lab_pin.sym} 2260 1540 0 1 {name=l121 lab=VSS}
 T {opens the bias in power-down} 2180 1582 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2460 1540 0 0 {name=MCL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2480 1510 0 1 {name=l122 lab=DIN}
-C {lab_pin.sym} 2480 1570 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 2440 1540 0 0 {name=l124 lab=ENB}
-C {lab_pin.sym} 2480 1540 0 1 {name=l125 lab=VSS}
-T {holds DIN low in power-down} 2400 1582 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2460 1540 0 0 {name=MCL L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 1510 0 1 {name=l122 lab=VDD}
+C {lab_pin.sym} 2480 1570 0 1 {name=l123 lab=DIN}
+C {lab_pin.sym} 2440 1540 0 0 {name=l124 lab=EN}
+C {lab_pin.sym} 2480 1540 0 1 {name=l125 lab=VDD}
+T {holds DIN high, so D1 is low as RING is} 2400 1582 0 0 0.2 0.2 {}
 C {capa.sym} 1800 1740 0 0 {name=Cw_din m=1 value=1f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1800 1710 0 1 {name=l126 lab=DIN}
 C {lab_pin.sym} 1800 1770 0 1 {name=l127 lab=VSS}
