@@ -217,3 +217,302 @@ kept in the order in which they were met.
        driving VTUNE through the filter instead of a source moved it by
        354 ppm.
      - Not fixed yet. The row passes with no margin at tt.
+   * - vco_buffer
+     - Through the real DIVCLK chain, driven by a RING-like source at
+       1.2 times the VCO ceiling (4.24 GHz at tt), DIVCLK swung only from
+       0 to 0.78 V and the divider never counted (divider bench, every
+       corner).
+     - The NAND stage's stacked 3 um pull-down and the 1.5 um first-stage
+       pull-up were too weak at that rate. The ceiling margin had only
+       been shown with the divider driven from kit inverters.
+     - First stage 4.5/3 um (near 50 % duty from a 1.4 V RING swing),
+       NAND stack 6 um, last stage 6/3 um. The ratio is 120.000 at 1.2
+       times the ceiling at tt, ss_cold and ff_hot.
+   * - cp_buffer
+     - With the pump steered to one side (UP-only or DN-only) the buffer
+       could not hold VDUMMY: 300 to 480 mV of offset and no loop gain
+       at 0.5 and 1.2 V (buffer_ac over three levels and three states,
+       tt).
+     - A single-stage folded cascode delivers at most its input tail
+       current (120 uA) to its output, less than the 175 uA that the
+       pump's idle side draws.
+     - A class-AB output stage with a floating bias pair between the two
+       output gates, and cascode compensation from VDUMMY into the
+       folding nodes.
+   * - cp_core layout
+     - Extracted core mismatch of 4.64 % at tt without mismatch samples
+       (up 190.6 uA, down 199.3 uA) against 0.25 % for the schematic,
+       and 6.81 % at ss_cold (cp_core_dc, `signoff sim
+       signoff/cp_core.toml cp_core_dc --corner tt --samples 0`).
+     - The sink reference MRN was split into two W = 5 um halves to
+       centre it in the sink row. The halves fall in another model bin than
+       the W = 10 um units, so the mirror ratio moved although LVS matched
+       the merged width.
+     - MRN drawn as one whole W = 10 um unit in the slot nearest the
+       middle of the sink row. Extracted mismatch 0.24 % at tt, 0.93 % at
+       ss_cold and 0.20 % at ff_hot without samples.
+   * - cp_core layout
+     - A redraw placed every sink unit twice, 2 um apart, and the kit's
+       KLayout deck reported hundreds of licon, mcon and metal1 errors
+       (`signoff run signoff/cp_core.toml --only drc`).
+     - Magic's load read the previous drawing back from build/layout
+       before the script drew over it.
+     - The drawing script deletes the old .mag and .gds files in
+       build/layout before it loads the cell.
+   * - cp_core layout
+     - The first drawing put 47 fF of wiring on SOURCE_OUT, 42 fF on
+       SINK_OUT and 22 fF on each switch gate net, against the 2 fF wire
+       loads of the schematic (pex of cp_core.toml).
+     - Every net ran out to a metal3 trunk at the left edge of the core.
+     - Local trunks beside the steering pairs for the switch gate, output
+       and PFD input nets, and the SOURCE_OUT and SINK_OUT clamps moved
+       into the steering row. With the final steering section, 38.6 fF on
+       SOURCE_OUT, 30.1 fF on SINK_OUT and 9.3 to 10.6 fF on each gate net.
+   * - cp_core
+     - A static phase offset of 251.4 ps at ss_cold sample 13 (spo, 20
+       samples, worst of samples), 116.0 ps at sample 9.
+     - The buf_2 drivers took about 170 ps into the 16 um switch gates at
+       ss_cold, close to the PFD's pulse. UPB_GATE never fell below
+       1.36 V while UP_GATE rose, so both source switches were off and
+       SOURCE_OUT climbed from 1.14 to 1.49 V.
+     - Replaced by one skewed inverter per switch gate.
+   * - cp_core
+     - Two-stage skewed drivers (an inverter then a skewed inverter) added
+       about 150 ps at ss_cold, and the pulse still reached MSU late.
+     - Two stages into the switch gates are as slow as the buf_2.
+     - One stage, fed by the PFD output of the other polarity.
+   * - cp_core
+     - Cross-coupled NOR and NAND drivers (make-before-break by
+       feedback) never turned the dummy switches off at ss_cold, and
+       the net charge at zero skew was -38 fC.
+     - The dummy side waits for the filter side's gate, and that chain
+       outlasted the 230 ps pulse.
+     - Dropped for skewed single-stage inverters.
+   * - pfd
+     - With the new drivers, UPB fell only to 0.3 V at ss_cold and UPB
+       led UP by up to 60 ps.
+     - MN8U and MN8D (0.42 um) were sized for the light buf_2 input, and
+       MN5 (0.42 um) delayed UP.
+     - MP5 1.68, MN5 0.84, MP8 1.68, MN8 0.84 um, so that UP and UPB
+       cross together.
+   * - pfd
+     - The offset still spread from -47 to +33 ps over 20 samples at
+       ss_cold, and the UP and DN pulse widths at the PFD outputs
+       differed by up to 35 ps from sample to sample.
+     - Mismatch of the PFD's minimum-width devices.
+     - Every PFD width doubled, which cut the spread by a third. MN4
+       widened to 3 um to bring the reset pulse back to 234 ps at
+       ss_cold.
+   * - cp_core
+     - With the skewed single-stage drivers, the static phase offset was
+       34.2 ps at ss_cold (sample 3), but 47.7 ps at tt (sample 6) and
+       61.2 ps at ff_hot (sample 6), all at VCTRL 0.5 V (spo, 20
+       samples, worst of samples).
+     - At VCTRL 0.5 V the sink switches work in triode, so SINK_OUT
+       follows VDUMMY while MKD is on and VCTRL while MKU is on. The
+       buffer's offset (VDUMMY 15 to 20 mV below VCTRL in the failing
+       samples) then moves the charge of SINK_OUT into VCTRL at every
+       pulse, and the slow MKD turn-off lengthens the time both sink
+       switches share the current.
+     - Open. A faster sink turn-off (MNKF and MNKD at 1.6 to 2.4 um)
+       brought ff_hot sample 6 to 21.5 to 31.7 ps but let SINK_OUT fall
+       100 to 205 mV at the crossing. The cure is a smaller offset
+       between VDUMMY and VCTRL.
+   * - cp_buffer
+     - At wake-up the closed loop found VCTRL 1.0 mV below its preset at
+       the first compared edge (filter_move_mv -1.03, synth at tt,
+       schematic). A bench of bias, pump and filter alone lost the same
+       83 fC from the filter at VCTRL 0.8 V, and 28 to 166 fC over VCTRL
+       0.55 to 1.15 V at tt, ss_cold and ff_hot.
+     - The input pair on VCTRL changes its channel and overlap charge as
+       its tail and folding nodes leave their power-down rails (TAIL_P and
+       TAIL_N at VDD) 60 to 90 ns after EN_PUMP. That charge comes from the
+       filter.
+     - TAIL_P is parked at VCTRL through a transmission gate while EN is
+       low, behind a tail switch (MSWT) so that MTP's leakage cannot reach
+       VCTRL, and FOLD_N1 and FOLD_N2 are clamped low. The charge left is
+       nearly independent of VCTRL, and a 33 fF MIM capacitor (CB) from
+       VCTRL to TAIL_P nulls it together with the VCO's enable charge
+       (+11 to +12 fC). The net is -5 to +11 fC at the three corners over
+       VCTRL 0.55 to 1.15 V, leakage included, and filter_move_mv reads
+       -0.083 (tt), -0.083 (ss_cold) and +0.009 (ff_hot).
+   * - cp_buffer
+     - A first fix that parked both tails at VCTRL let up to 1 uA into
+       the preset filter at ff_hot before EN_PUMP (128 fC in 108 ns).
+     - MN2, its gate on VDUMMY at VDD, joined FOLD_P2 to TAIL_N, so the
+       folding devices' leakage flowed into VCTRL. MTP leaked into TAIL_P
+       in the same way.
+     - Only TAIL_P is parked, behind the tail switch.
+   * - synth
+     - The closed loop's VCO ran about 2,700 ppm above the search's curve
+       at equal VTUNE from 15 ns after EN_VCO on, so the loop started near
+       +2,900 ppm instead of the preset's +1,000 ppm (synth at tt).
+     - The ring kicks back onto EN_VCO and VTUNE, and the frequency
+       follows what drives them. The loop drives EN_VCO from a kit buf_2
+       and the search drove it through 1 kOhm, which alone moved the
+       search by 3,115 ppm. VTUNE through R3 and C3 instead of a source
+       moved it by 350 ppm. The VCO itself settles within 20 ns of enable.
+     - The search drives EN_VCO through a kit buf_2 and VTUNE through the
+       loop filter's own instance, and measures from 45 to 70 ns after
+       enable, once the enable's kick on C3 has decayed. The first cycle
+       now reads +855 ppm at tt and +804 ppm at ss_cold.
+   * - synth
+     - first_edge_skew_ns read 0.320 at tt and 0.302 at ff_hot against
+       the 0.15 ns row, and the pulse it caused left 436 ppm at tt against
+       the 375 ppm margin row (per cycle +855, +4021, +3525, +1777, +435,
+       -257, -497, -513, -432, -334 ppm).
+     - The divider's first count waits for the first DIVCLK edge after
+       START, which falls anywhere in one VCO period (0.417 ns) with the
+       ring's phase. The skew was that wait less 0.04 ns in every run
+       (waits of 0.045, 0.082, 0.282 and 0.36 ns), so a fixed kit-cell
+       replica can centre it to about +-0.21 ns but cannot hold 0.15 ns.
+     - Not fixed. A replica re-timed by DIVCLK, or a first comparison that
+       waits for the first FB edge, is needed.
+   * - vco_buffer
+     - After the faster DIVCLK chain, DIVCLK stood still at ff_hot for
+       VTUNE 0 to 0.7 V, so the vco bench measured no start-up, drift or
+       2.4 GHz point there.
+     - At VTUNE 0 the ring swings only from 0 to 0.87 V at ff_hot, below
+       the trip point of the wider first stage (4.5/3 um) chosen for near
+       50 % duty from the 1.5 V swing at the ceiling. No fixed trip point
+       serves both swings.
+     - The first DIVCLK stage is self-biased at its trip point: RING is
+       coupled through a 72 fF MIM capacitor, a 100 kOhm poly resistor
+       feeds the stage's output back to its input, and both are opened
+       and the input held low in power-down. The stage then sees the
+       swing at any level.
+   * - vco_buffer
+     - With the self-biased stage at 4.5/3 um, the divider counted 120.67
+       at 1.2 times the ceiling at ss_cold.
+     - The first stage reached only 1.28 V high at 3.46 GHz, and DIVCLK
+       was high for 39 % of the period, too short for the first TSPC
+       stage.
+     - First-stage pull-up widened to 6 um (46 % duty at ss_cold).
+   * - ref_gate
+     - The first compared REF and FB pair was 0.32 ns apart at tt and
+       0.30 ns at ff_hot, against the 0.15 ns row.
+     - The divider's first count waits for the first DIVCLK edge after
+       START, anywhere in one VCO period (0.417 ns). The replica matched
+       a zero wait, so the skew ran from -0.04 to +0.38 ns with the
+       ring's phase.
+     - A third dlygate4sd1_1 in the replica (about 0.17 ns at tt) centres
+       the wait, which bounds the skew near +-0.21 ns at tt. A fixed
+       replica cannot hold 0.15 ns, so the row stays open.
+   * - cp_buffer
+     - VDUMMY sat up to 17.6 mV from VCTRL with mismatch (buffer_ac
+       offset over 20 samples, sigma 6.7 mV at tt, 10.6 mV at ss_cold,
+       5.0 mV at ff_hot, schematic), so phase_offset read 47.7 ps at tt
+       and 61.2 ps at ff_hot.
+     - A Vt step on each device, scaled by the kit's Pelgrom constant,
+       put the folding sources first. MT1 and MT2 are lvt PMOS (10.9
+       mV um) of 20 um2 and gave 4.3 mV each at ss_cold and 0.5 V, and
+       MB1 and MB2 gave 3.0 mV each, because the input pairs, at 20 uA a
+       side, have less gm than the folding sources.
+     - Both tails raised to about 100 uA and the folding sinks to about
+       140 uA (tt), so the pairs' gm rises against the folding sources.
+       MT1 and MT2 are regular-Vt PMOS at 160/1 um, and MB1, MB2, MTN,
+       MQN and the reference MRN are drawn at L = 0.75 um. Cascode
+       compensation is 4 pF a side to hold the crossover. The buffer
+       draws 0.31 mA more at tt.
+   * - cp_buffer
+     - The class-AB output stage had almost no quiescent current at
+       ss_cold (MON 3 uA, MOP 3 uA at VCTRL 0.9 V in the lock state), so
+       the phase margin fell to 67 deg without mismatch and to 17.5 deg
+       in one sample (buffer_ac, ss_cold).
+     - Both replica stacks need more than the 1.7 V supply at ss_cold.
+       A regular-Vt PMOS at L = 0.3 um has a threshold of 1.02 V there,
+       so MPR1 and MPR2 pulled VFP to 0 V and MQP left VFN at 1.66 V. The
+       floating pair then acted as a switch between GP and GN.
+     - The floating pair and its replicas (MFP, MPR2, MFN, MNR2) and the
+       PMOS output device with its replica (MOP, MPR1) are lvt, and the
+       replicas are larger. The quiescent current is now 66, 127 and
+       202 uA at ss_cold, tt and ff_hot, and the phase margin is at
+       least 71 deg in every sample.
+   * - cp_buffer
+     - With the larger folding currents the offset at VCTRL 1.2 V rose
+       to 3.2 mV at tt and 4.4 mV at ff_hot without mismatch in the
+       DN-only state (buffer_ac).
+     - MT1 at 80/1 um carried up to 180 uA once the PMOS pair turned
+       off, and sat at the edge of saturation (Vds 0.245 V against
+       Vdsat 0.224 V), so the gain into GP collapsed.
+     - MT1 and MT2 widened to 160/1 um. The offset without mismatch is
+       now at most 2 mV in every state and level.
+   * - cp_buffer
+     - buffer_settle read 48.8 ns at tt and 46.2 ns at ff_hot against
+       the 45 ns row (buffer_step, skew 1 ns at VCTRL 0.5 V).
+     - MB1, MB2, MTN and MQN drawn at L = 2 um put about 700 um2 of gate
+       on VBN, which the 10 uA reference diode restores slowly after
+       each pulse couples into it.
+     - The VBN family is drawn at L = 0.75 um. buffer_settle now reads
+       35.6 ns at tt, 36.2 ns at ss_cold and 34.0 ns at ff_hot.
+   * - cp_buffer
+     - In power-down the lvt floating PMOS leaked 2.7 uA from GP to GN
+       at ff_hot (powerdown deck, 1.9 V, 70 C), against a 5 uA row that
+       had 0.7 uA to spare.
+     - Its gate and source are both at VDD while GN is clamped to 0 V,
+       so the whole supply sits across an lvt device at L = 0.35 um.
+     - MFP and MPR2 are drawn at L = 0.5 um and MFP at half width, and
+       the replica current is 20 uA. The buffer now adds about 0.24 uA
+       to the power-down current.
+   * - cp_buffer
+     - With input pairs of 160/2 um the static phase offset rose to
+       105 ps at tt sample 6 (spo), although the buffer's own offset in
+       that sample was 1.3 mV.
+     - In the mismatch samples VCTRL is still moving during the measured
+       cycle (0.472 to 0.49 V at tt sample 6), and the charge that the
+       large input gates on VCTRL take is read as pump charge. Split out,
+       the buffer input took 19 fC a cycle against 1.3 fC with the
+       original pairs.
+     - The input pairs are kept at 40/0.5 um. The offset gained
+       elsewhere is kept, and the pairs' own mismatch now sets most of
+       what remains.
+   * - cp_buffer
+     - phase_offset still reads 55.4 ps at tt sample 11, 50.6 ps at
+       ff_hot sample 11 and 36.0 ps at ss_cold sample 11 (spo, 20
+       samples, schematic buffer with the extracted pump).
+     - Not in the buffer. With the old buffer put back into the same
+       sample's deck the offset reads 52.6 ps (tt) and 46.1 ps (ff_hot).
+       Split out, the pump core alone gives -47.4 ps at tt, and the
+       buffer's input takes 1.3 fC a cycle.
+     - Open. The buffer's share is now the input pairs' own mismatch and
+       their gate charge on VCTRL.
+   * - cp_buffer
+     - With the VBN family at L = 1 um the filter moved -0.341 mV (VTUNE)
+       at tt and -0.561 mV at ss_cold by the first compared edge against
+       the 0.3 mV row (wake.py at VCTRL 0.85 V, schematic), although the
+       wake-up charge was unchanged at about -10 fC.
+     - About 200 um2 of gate on VBN, charged from the 10 uA reference,
+       held the buffer off until about 120 ns after EN_PUMP. The input
+       pair's tail then let go of its charge on VCTRL only 100 ns before
+       the first compared edge, too late for the filter's zero to take
+       it up.
+     - The VBN family is drawn at L = 0.75 um, which cuts its gate
+       area to about 110 um2. Not fixed: a bias, pump
+       and filter bench still gives -0.39 mV at VCTRL 0.85 V and -0.76 mV
+       at 1.15 V at ss_cold (-0.18 and -0.22 mV with the old buffer).
+       With the VBN family back at L = 0.5 um it is still -0.54 mV at
+       1.15 V, so the slower wake has more than one cause.
+   * - vco_buffer
+     - The power-down current at ff_hot read 177 to 181 uA against 5 uA
+       (powerdown bench) once the DIVCLK input was self-biased.
+     - In power-down the input was held low, so the first stage's output
+       was high and turned on the NAND stack's upper device while the
+       stack node was held low and EN_VCO pulled the output up through
+       0.84 um. The NAND output sat at 0.6 V and both it and the last
+       stage drew crowbar current. RING is high in power-down, so the
+       first cut never met this state.
+     - The input is held high in power-down by a PMOS on EN, as RING is.
+       power_down reads 4.78 uA at ff_hot.
+   * - pfd (crossing)
+     - Reset pulse of 259 ps at ss_cold with 70 C, against the 250 ps
+       budget (crossings of make sweeps, schematic).
+     - The widened PFD's reset loop is slowest with ss devices hot at
+       1.7 V, which neither locked corner reaches.
+     - Open. Listed as a project row in signoff/pending.
+   * - cp_core (crossing)
+     - The steering common node dipped 251 mV with ss devices and low
+       resistors and capacitors (spo without mismatch, corner ss_rclow,
+       extracted core), against the 150 mV row.
+     - The sink dip at VCTRL 1.2 V (see steering_excursion), made deeper
+       by the faster low-capacitance corner.
+     - Open. Listed as a project row in signoff/pending.

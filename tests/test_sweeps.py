@@ -52,3 +52,30 @@ def test_no_samples_fails():
 def test_missing_values_file_fails(tmp_path):
     with pytest.raises(sweeps.SweepError):
         sweeps.read_values(tmp_path)
+
+
+CROSSING_ROWS = {"phase_offset": {"max": 40, "unit": "ps"}, "steering_excursion": {"max": 150, "unit": "mV"},
+                 "cp_mismatch": {"max": 8, "unit": "%"}}
+
+
+def write_run(folder, bench, name, text):
+    run = folder / "spec" / bench / name
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+
+
+def test_printed_figures_of_a_crossing(tmp_path):
+    write_run(tmp_path, "spo", "ff_hot_temp_0", "offset_low_ps = -55.0\noffset_ps = -42.5\ncommon_excursion_mv = 120\n")
+    write_run(tmp_path, "pump_dc", "ff_hot_temp_0", "mismatch_pct = 2.5e+00\n")
+    lines = [line.format(case="ff_hot_0C") for line in sweeps.printed_figures(tmp_path, CROSSING_ROWS)]
+    assert [cells(line)[1:3] + [cells(line)[5]] for line in lines] == [
+        ["phase_offset (no mismatch)", "-42.5", "missed"],
+        ["steering_excursion (no mismatch)", "120", "met"],
+        ["cp_mismatch (no mismatch)", "2.5", "met"]]
+
+
+def test_printed_figure_missing_fails(tmp_path):
+    write_run(tmp_path, "spo", "tt", "offset_low_ps = 3\n")
+    write_run(tmp_path, "pump_dc", "tt", "mismatch_pct = 1\n")
+    with pytest.raises(sweeps.SweepError):
+        sweeps.printed_figures(tmp_path, CROSSING_ROWS)

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------
 import argparse
 import csv
+import re
 import math
 import os
 import shlex
@@ -79,7 +80,10 @@ def run(cases, cores):
         folder = OUT / name
         words = command(config, benches, options, folder, cores)
         print("sweeps: " + shlex.join(words), flush=True)
-        subprocess.run(words, cwd=ROOT, check=False)
+        folder.mkdir(parents=True, exist_ok=True)
+        result = subprocess.run(words, cwd=ROOT, check=False, capture_output=True, text=True)
+        print(result.stdout + result.stderr, end="", flush=True)
+        (OUT / f"{name}.log").write_text(result.stdout + result.stderr)
         if not (folder / "spec" / "values.csv").is_file():
             missing.append(name)
     return missing
@@ -135,6 +139,32 @@ def mismatch_table(values, rows):
     return lines
 
 
+# Figures of sampled rows, which a crossing without mismatch does not judge
+PRINTED = {"spo": [("offset_ps", "phase_offset"), ("common_excursion_mv", "steering_excursion")],
+           "pump_dc": [("mismatch_pct", "cp_mismatch")]}
+
+
+def printed_figures(folder, rows):
+    """Rows for the figures that a bench's runs printed in their logs ("name = value")."""
+    lines = []
+    for bench, figures in PRINTED.items():
+        runs = sorted(path for path in (folder / "spec" / bench).glob("*") if path.is_dir())
+        if not runs:
+            raise SweepError(f"{folder}: no run of {bench}")
+        for run in runs:
+            text = "".join(log.read_text(errors="replace") for log in (run / "run.log", run / "post.log") if log.is_file())
+            for figure, row_name in figures:
+                found = re.findall(rf"^{figure}\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", text, re.M)
+                if not found:
+                    raise SweepError(f"{run}: no {figure} printed")
+                value = float(found[-1])
+                row = rows[row_name]
+                status = "met" if holds(row, abs(value)) else "missed"
+                lines.append(f"| {{case}} | {row_name} (no mismatch) | {value:.4g} | extracted core | "
+                             f"{limit_text(row)} | {status} |")
+    return lines
+
+
 def crossing_table(cases, rows_of):
     lines = ["| Case | Row | Value | Netlist | Limit | Status |", "|---|---|---|---|---|---|"]
     for name, config, benches, options in cases:
@@ -150,6 +180,10 @@ def crossing_table(cases, rows_of):
             value = number(entry["value"], folder)
             status = "met" if holds(row, value) else "missed"
             lines.append(f"| {name} | {entry['row']} | {value:.4g} | {entry['netlist']} | {limit_text(row)} | {status} |")
+        try:
+            lines += [line.format(case=name) for line in printed_figures(folder, rows)]
+        except SweepError as error:
+            lines.append(f"| {name} | sampled rows without mismatch | not measured |  |  | fail: {error} |")
         table = (folder / "spec" / "table.md").read_text() if (folder / "spec" / "table.md").is_file() else ""
         for line in table.splitlines():
             if "not measured" in line:
@@ -190,7 +224,9 @@ def record(which, cores):
         write_record(ROOT / "runs" / "crossings.md", "Crossings of the corners",
                      [shlex.join(command(c, b, o, OUT / n, cores)) for n, c, b, o in CROSSINGS], lines,
                      ["Each block's shortest bench at the crossings of the supply, temperature and process ranges, "
-                      "without mismatch. ss_rclow and ff_rchigh are the corners of sweeps/crossings.toml.", ""])
+                      "without mismatch. ss_rclow and ff_rchigh are the corners of sweeps/crossings.toml. The pump "
+                      "core is simulated extracted in every bench through its layout key, and signoff labels a figure "
+                      "'schematic' when any block of its bench is a schematic.", ""])
 
 
 def main():
