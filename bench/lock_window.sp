@@ -61,7 +61,8 @@ meas tran level_p20 find v(win_p20) at=$&t_read
 let level_m20 = -1
 meas tran level_m20 find v(win_m20) at=$&t_read
 
-if (level_p0p6 < 0) | (level_m0p6 < 0) | (level_p2 < 0) | (level_m2 < 0) | (level_p20 < 0) | (level_m20 < 0)
+* a low output can read a few nV below 0 V, so only the -1 of a failed measure counts as missing
+if (level_p0p6 < -0.5) | (level_m0p6 < -0.5) | (level_p2 < -0.5) | (level_m2 < -0.5) | (level_p20 < -0.5) | (level_m20 < -0.5)
   echo "error: an IN_WINDOW level is missing"
 else
   let in_window_p0p6 = level_p0p6 gt half

@@ -31,7 +31,7 @@ HEARTBEAT_S     = 120
 ENABLE_AT_S     = 2e-9
 REF_DELAY_S     = 10e-9
 STOP_S          = 0.765e-6
-MINUTES         = 40
+MINUTES         = 80
 STEP            = "2p"
 MAX_STEP        = "5p"
 

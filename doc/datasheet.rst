@@ -47,22 +47,26 @@ LOCK       output    high once the phase error has stayed in the window for 8 cy
 
 Leaf blocks are xschem schematics in xschem/. The levels above them (pump,
 prescaler, divider and burlock) are SPICE in spice/. The blocks are listed
-below with their first-cut figures at tt from the whole sign-off run of the
-schematic netlists, each from the bench named.
+below with figures from the whole sign-off run of .ci/run on a clean clone of
+commit 7555876, each from the bench named. The pump core is simulated
+extracted in every bench, the other blocks as schematics.
 
 =========== ================================================= ==============================================
-Block       Contents                                          First cut at tt (bench)
+Block       Contents                                          Figure (bench)
 =========== ================================================= ==============================================
 bias        IBIAS diode and mirrors for pump, buffer and VCO  part of every closed-loop run (synth)
-ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     first-pair skew 0.045 ns (synth)
-pfd         two dynamic flops with NAND reset                 reset pulse 195.7 ps, path skew 0.7 ps (pfd)
-lock_window width of (UP or DN) against a kit-cell delay      window 1.33 ns (lock_window)
-cp_core     cascoded mirrors, steering pairs and drivers      up/down mismatch 3.2 % worst of 20 (pump_dc)
-cp_buffer   folded-cascode unity-gain buffer                  phase margin 76.1 deg (buffer_ac)
+ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     first-pair skew 0.024 ns at ss_cold (synth)
+pfd         two dynamic flops with NAND reset                 reset pulse 171 to 234 ps, path skew 1.1 ps (pfd)
+lock_window width of (UP or DN) against a kit-cell delay      window 1.10 ns at ss_cold (lock_window)
+cp_core     cascoded mirrors, make-before-break steering      mismatch 3.1 % worst of 20 a corner (pump_dc),
+            pairs and their drivers, drawn                    5.5 % alone with VDUMMY held (cp_core_dc)
+cp_buffer   folded cascode with a class-AB output             phase margin 72.8 deg worst (buffer_ac)
 loop_filter C2, R2 with C1, R3 with C3, hold divider          values in section 4
-vco         V-to-I, shared starved supply, keep-alive         2.4 GHz at VTUNE 0.757 V, start-up 3.6 ns (vco)
-vco_buffer  separate chains to OUT and DIVCLK                 rail to rail at DIVCLK (vco)
-tspc_div2   TSPC divide-by-2 with reset                       divides 4.24 GHz by 120 with div15 (divider)
+vco         V-to-I, shared starved supply, keep-alive         2.4 GHz at VTUNE 0.59 to 0.89 V, start-up
+                                                              5.9 ns worst (vco)
+vco_buffer  separate chains to OUT and DIVCLK, DIVCLK input   divides 1.2 times the ceiling by 120 at every
+            self-biased                                       corner with prescaler and div15 (divider)
+tspc_div2   TSPC divide-by-2 with reset                       as above
 div15       kit-cell counter by 15 and the start flop         as above
 =========== ================================================= ==============================================
 
@@ -162,13 +166,18 @@ table.
 Bench        Run                                                      Prints
 ============ ======================================================== ===================================
 synth        VCO search for a preset 0.1 % above 2.4 GHz, closed loop  freq_error_ppm, power_mw, vctrl_v,
-             from ENABLE to 0.5 us after the divider starts            first_edge_skew_ns
+             from ENABLE to 0.5 us after the divider starts            first_edge_skew_ns, filter_move_mv
 pump_dc      up and down currents over VCTRL 0.5 to 1.2 V              mismatch_pct
-spo          PFD, pump and filter, two skews at VCTRL 0.5 and 1.2 V    offset_ps
+spo          PFD, pump and filter, two skews at VCTRL 0.5 and 1.2 V    offset_ps, common_excursion_mv
 powerdown    ENABLE low, REF running, filter at five levels            idd_ua
-buffer_ac    cp_buffer loop gain with its load                         phase_margin_deg
-vco          start-up from VTUNE 0, tuning curve                       startup_ns, vtune_2g4_v
-divider      divider at 1.2 times the VCO maximum                      div_ratio
+buffer_ac    cp_buffer loop gain at VCTRL 0.5, 0.9 and 1.2 V in the    phase_margin_deg
+             lock, UP-only and DN-only states
+buffer_step  VDUMMY against VCTRL through 1 ns single-sided pulses     track_mv, settle_ns
+             and the lock pulse
+vco          start-up from VTUNE 0, tuning curve, drift after enable   startup_ns, vtune_2g4_v, drift_ppm
+divider      vco_buffer, prescaler and div15 driven from a RING-like   div_ratio
+             source at 1.2 times the VCO maximum
+cp_core_dc   the drawn core alone, VDUMMY held (cp_core.toml)         mismatch_pct
 pfd          reset pulse and path skew                                 reset_ps, path_skew_ps
 lock_window  FB skews of plus and minus 0.6, 2 and 20 ns               in_window_*
 ============ ======================================================== ===================================
