@@ -6,8 +6,8 @@ Commands:
 
 - `signoff sim signoff/burlock.toml pump_dc --samples 200 --corner tt,ss_cold,ff_hot --out build/sweeps/mismatch_pump_dc -j 3`
 - `signoff sim signoff/burlock.toml spo --samples 200 --corner tt --out build/sweeps/mismatch_spo_tt -j 3`
-- `mismatch_spo_ss_cold: not run`
-- `mismatch_spo_ff_hot: not run`
+- `signoff sim signoff/burlock.toml spo --samples 200 --corner ss_cold --out build/sweeps/mismatch_spo_ss_cold -j 3`
+- `signoff sim signoff/burlock.toml spo --samples 200 --corner ff_hot --out build/sweeps/mismatch_spo_ff_hot -j 3`
 
 The pump core is simulated extracted in every bench through its layout key, and signoff labels a figure 'schematic' when any block of its bench is a schematic.
 
@@ -16,8 +16,10 @@ The pump core is simulated extracted in every bench through its layout key, and 
 | cp_mismatch | ff_hot | schematic | 200 | 4.434 | 1.272 | 0.8574 | at most 8 % | 0 |
 | cp_mismatch | ss_cold | schematic | 200 | 4.563 | 1.715 | 0.9354 | at most 8 % | 0 |
 | cp_mismatch | tt | schematic | 200 | 4.732 | 1.359 | 0.9342 | at most 8 % | 0 |
+| phase_offset | ff_hot | schematic | 200 | 51.12 | 15.81 | 8.006 | at most 40 ps | 2 |
+| phase_offset | ss_cold | schematic | 200 | 47.97 | 17.28 | 8.146 | at most 40 ps | 3 |
 | phase_offset | tt | schematic | 200 | 55.41 | 16.68 | 9.758 | at most 40 ps | 4 |
+| steering_excursion | ff_hot | schematic | 200 | 94.2 | 70.65 | 6.773 | at most 150 mV | 0 |
+| steering_excursion | ss_cold | schematic | 200 | 326.6 | 231.4 | 57.71 | at most 150 mV | 179 |
 | steering_excursion | tt | schematic | 200 | 164.3 | 95.18 | 15.34 | at most 150 mV | 1 |
 
-Not measured, mismatch_spo_ss_cold: build/sweeps/mismatch_spo_ss_cold/spec/values.csv: no values.
-Not measured, mismatch_spo_ff_hot: build/sweeps/mismatch_spo_ff_hot/spec/values.csv: no values.
