@@ -120,24 +120,28 @@ path opened.
 6 Results
 =========
 
-The closed loop (bench synth) gave the figures below in the whole sign-off
-run of the schematic netlists, with the controller RTL co-simulated.
+The closed loop (bench synth) gave the figures below with the pump core
+extracted and the controller RTL co-simulated. The ss_cold column is from the
+clean-clone CI run of commit 7555876. The tt and ff_hot columns are from
+single-bench reruns (`signoff sim signoff/burlock.toml synth --corner tt` and
+`--corner ff_hot`), because synth there ran past its former 40-minute limit
+in that run.
 
 ================================ ========= ========= =========
 Figure                           tt        ss_cold   ff_hot
 ================================ ========= ========= =========
-Preset error (ppm)               997.9     1000.7    1055.6
-Frequency error, last 4 cycles   498.9     135.9     289.0
-Power (mW)                       5.70      5.23      6.17
-First-pair skew (ns)             0.045     0.181     0.127
-VCTRL at lock (V)                0.798     0.769     0.784
+Preset error (ppm)               1003.3    1006.0    1065.2
+Frequency error, last 4 cycles   196.2     119.6     122.0
+Power (mW)                       5.89      5.26      6.59
+First-pair skew (ns)             0.110     0.024     0.360
+Filter move to first edge (mV)   -0.207    -0.369    -0.085
+VCTRL at lock (V)                0.835     0.818     0.802
 ================================ ========= ========= =========
 
-The results of the last whole sign-off run are in the table of the README,
-which tools/results.py writes from that run. Every figure there is from the
-schematic netlists. No block is drawn yet, and the model is not built, so the
-rows that the specification judges on the model or on the extracted pump are
-listed in signoff/pending.
+The results of the whole sign-off run are in the tables of the README, which
+tools/results.py writes from that run. The rows that the specification
+judges on the model, and the rows still missed, are listed in
+signoff/pending.
 
 7 Layout
 ========
