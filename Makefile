@@ -58,7 +58,7 @@ build/ctrl/burlock_ctrl_gates.spice: build/ctrl/burlock_ctrl_gates.json tools/ga
 TYP     := build/signoff/typ
 TYP_LOG := $(TYP)/spec/synth/tt/command.log
 
-typ: deps netlists ctrl
+typ: deps netlists ctrl draw
 	@rm -rf $(TYP)
 	@signoff sim $(CONFIG) synth --corner tt --out $(TYP) > build/typ.log 2>&1 & sim=$$!; \
 	until [ -f $(TYP_LOG) ] || ! kill -0 $$sim 2> /dev/null; do sleep 2; done; \
