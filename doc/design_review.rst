@@ -151,9 +151,10 @@ that now cover them.
        because the search measured it 20 to 45 ns after enable.
      - high
      - TAIL_P of the buffer is parked at VCTRL in power-down behind a
-       tail switch and the folding nodes are clamped, and a 33 fF MIM
-       capacitor nulls the charge left, so the filter moves less than
-       0.1 mV at wake-up. The search drives EN_VCO and VTUNE as the
+       tail switch and the folding nodes are clamped, and a MIM
+       capacitor of about 50 fF from VCTRL to TAIL_P nulls the charge
+       left, so the filter moves less than 0.3 mV by the first compared
+       edge. The search drives EN_VCO and VTUNE as the
        loop does and measures 45 to 70 ns after enable. The first-pair
        skew is the wait for the first DIVCLK edge after START, anywhere
        in one VCO period, which a fixed replica can only centre (a third

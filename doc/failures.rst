@@ -516,3 +516,51 @@ kept in the order in which they were met.
      - The sink dip at VCTRL 1.2 V (see steering_excursion), made deeper
        by the faster low-capacitance corner.
      - Open. Listed as a project row in signoff/pending.
+   * - make typ
+     - On a fresh clone with an empty HOME, `make typ` stopped after 16 s
+       with "there is no file build/layout/cp_core.gds", because synth
+       simulates the drawn pump core extracted.
+     - The typ target built the netlists and the controller but not the
+       drawing.
+     - typ depends on draw. The same fresh-clone run then printed each
+       search run and its figures after 30 min 48 s and ended with exit
+       status 0 (freq_error_ppm 196.17, filter_move_mv -0.207,
+       ngspice_cpu_s 1788.4 for the closed loop, tt).
+   * - cp_buffer
+     - filter_move, attempt 3. The move at the first compared edge read
+       -0.369 mV at ss_cold (VTUNE), -0.207 mV at tt and -0.085 mV at
+       ff_hot (synth). bench/wake.py, which runs the first 320 ns of
+       synth's own closed-loop deck, gave the same -0.369 mV at ss_cold.
+     - The filter had not lost charge. At the first compared edge the C1
+       node was only +0.035 mV from its preset at ss_cold, so the net
+       charge on the filter was about +1 fC. The buffer, woken about
+       100 ns after EN_PUMP, slews VDUMMY from VDD down to VCTRL between
+       205 and 255 ns and pulls VCTRL down by up to 1.9 mV. The R2 and C2
+       branch (about 100 ns) had not shared that charge with C1 by the
+       first compared edge at 312 ns.
+     - CB raised from 4 by 4 um to 5 by 5 um (about 50 fF), so the rise
+       of TAIL_P puts more charge back on VCTRL at the same time.
+       wake.py, schematic buffer and extracted pump core, gives VTUNE,
+       VCTRL and the C1 node at -0.228, -0.104 and +0.184 mV at ss_cold,
+       -0.081, -0.050 and +0.035 mV at tt, and +0.020, +0.028 and
+       +0.057 mV at ff_hot. buffer_ac at ss_cold still gives 79.1 deg.
+   * - synth
+     - synth_cpu. The closed loop at tt took 1788 CPU-s and its five
+       search runs about 4 CPU-min (make typ above), against the 20
+       CPU-minute budget of the plan for one corner, and synth at three
+       corners is over half of CI's bench time.
+     - The step is held at its 5 ps maximum for the whole 765 ns, because
+       the search and the loop must share one step (about 1000 ppm of
+       simulated frequency for each 3 ps of step). The circuit has 4,576
+       equations and 845 MOSFETs, about 560 of them in kit-cell logic
+       with the kit's body-resistor network. Device load is 62 % of the
+       time, factoring 18 % and solving 8 %.
+     - Not fixed. Attempt 1, xtrtol=7 (from 25 CPU-min at tt for an
+       older circuit) is kept. Attempt 2, KLU, saved 20 % in a search run
+       (36.2 against 45.7 CPU-s, same points) but stopped the closed loop
+       with "timestep too small" at vss#branch, with or without the .ic,
+       rshunt or a resistive VSS. Attempt 3, bypass=1, saved 9 % and moved
+       the output, so it was dropped. The controller's d_cosim costs only
+       5 % (the first 30 ns of the tt closed loop took 50.0 CPU-s with it
+       and 47.7 CPU-s with its outputs tied), so a Verilator build would
+       not help.

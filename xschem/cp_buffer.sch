@@ -407,10 +407,10 @@ C {lab_pin.sym} 3220 -270 0 1 {name=l317 lab=VSS}
 C {lab_pin.sym} 3180 -300 0 0 {name=l318 lab=ENB}
 C {lab_pin.sym} 3220 -300 0 1 {name=l319 lab=VSS}
 T {minimum clamp, off when enabled} 3140 -258 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -130 0 0 {name=CB model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -130 0 0 {name=CB model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -160 0 1 {name=l320 lab=VCTRL}
 C {lab_pin.sym} 3200 -100 0 1 {name=l321 lab=TAIL_P}
-T {about 33 fF, nulls the wake-up charge of input pair and VCO on the filter} 3140 -88 0 0 0.2 0.2 {}
+T {about 50 fF, nulls the wake-up charge of input pair and VCO on the filter} 3140 -88 0 0 0.2 0.2 {}
 C {capa.sym} 3500 -980 0 0 {name=Cw_TAIL_PS m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 3500 -1010 0 1 {name=l322 lab=TAIL_PS}
 C {lab_pin.sym} 3500 -950 0 1 {name=l323 lab=VSS}
