@@ -157,8 +157,9 @@ that now cover them.
        edge. The search drives EN_VCO and VTUNE as the
        loop does and measures 45 to 70 ns after enable. The first-pair
        skew is the wait for the first DIVCLK edge after START, anywhere
-       in one VCO period, which a fixed replica can only centre (a third
-       trim cell); the 0.15 ns row stays open.
+       in one VCO period, which a fixed replica can only centre. A ring
+       held at the start edge meets it but raised the power-down current
+       at ss with 70 C, so the 0.15 ns row stays open.
      - synth prints filter_move_mv (project row filter_move, 0.3 mV),
        vco prints drift_ppm (vco_drift, 50 ppm), first_edge_skew held to
        0.15 ns, and freq_margin holds freq_error_ppm to 375 ppm at every

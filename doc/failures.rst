@@ -564,3 +564,109 @@ kept in the order in which they were met.
        5 % (the first 30 ns of the tt closed loop took 50.0 CPU-s with it
        and 47.7 CPU-s with its outputs tied), so a Verilator build would
        not help.
+   * - pfd (crossing)
+     - crossing_pfd_reset, attempt 1. The reset pulse read 259.2 ps at
+       ss_cold with 70 C and 154.8 ps at ff_hot with 0 C (pfd bench,
+       schematic).
+     - Every stage of the reset loop spreads 1.7 to 1.8 times between
+       those two cases, more than the 1.67 that the 150 to 250 ps budget
+       allows, and the NAND alone is 141 of the 283 ps loop at ss with
+       70 C. A uniform speed-up cannot close both ends.
+     - The reset pull-ups MP2U and MP2D are regular-Vt PMOS at
+       0.96/0.15 um (from lvt 2.3/0.35 um), whose delay hardly moves with
+       temperature at this bias, and the NAND stack MN22 and MN23 is
+       widened to 3.36 um. The pulse read 158.5 to 240.8 ps over every
+       corner and crossing, but steering_excursion rose to 254.4 mV at tt
+       (spo, 20 samples), because DNB fell only to 0.28 V at VCTRL 1.2 V.
+   * - pfd (crossing)
+     - crossing_pfd_reset, attempt 2. MN8U and MN8D widened to 3.36 um to
+       restore the UPB and DNB pulses.
+     - UPB and DNB then fell up to 26 ps ahead of UP and DN at ff_hot.
+     - Not kept (spo at tt without mismatch 12.2 ps at 1.2 V against
+       7.9 ps).
+   * - pfd (crossing)
+     - crossing_pfd_reset, attempt 3.
+     - As attempt 1, with MN8U and MN8D at 2.1 um.
+     - Kept. reset_ps 189.2 (tt), 240.4 (ss_cold and ss_rclow), 158.4
+       (ff_hot, ff_rchigh and ff_hot at 0 C), 240.8 (ss_cold at 70 C) and
+       185.0 ps (ff_hot at 1.7 V), path skew at most 0.9 ps (pfd bench,
+       schematic). spo with 20 samples (extracted pump core) gave
+       phase_offset 32.7 ps (tt sample 7), 49.3 ps (ss_cold sample 7) and
+       36.1 ps (ff_hot sample 7), and steering_excursion 87.6, 140.3 and
+       86.6 mV. The lock window rows are met at ss_cold and ff_hot.
+   * - cp_core
+     - steering_excursion, attempt 1 (before the PFD's attempt 3). In the
+       200 ps reset-only DN pulse at ss_cold, DN_GATE peaked at 1.40 V and
+       DNB_GATE fell only to 0.72 V, so SINK_OUT fell 253 mV without
+       mismatch on the extracted core (105 mV on the schematic).
+     - The single-stage driver's on-going gate rises through a PMOS that
+       turns on late in the PFD's slow edge, while the off-going gate
+       falls through an NMOS that turns on early. The extracted gate nets
+       carry about 10 fF each and 3.3 fF between them.
+     - Two-stage sink drivers, alike for both switches, edited into the
+       extracted netlist. The dip fell to 107 mV, but phase_offset read
+       48.7 ps at tt sample 9, because the sink's pulse grew 13 ps
+       against the source's. Not kept.
+   * - cp_core
+     - steering_excursion and phase_offset, attempt 2. Each sink chain
+       sized on its own and drawn. The first drawing read -35.5 to
+       -41.1 ps at VCTRL 0.5 V without mismatch and -116 ps at ss_cold and
+       1.2 V.
+     - A metal3 trunk put 16 fF on the first-stage net DN_INV, 5 fF of it
+       to the net that switches the other way.
+     - The trunk moved. Without mismatch -22.7 ps (tt), -36.2 ps
+       (ss_cold) and -15.6 ps (ff_hot) at 1.2 V. Not kept.
+   * - cp_core
+     - steering_excursion and phase_offset, attempt 3. MPKF1 at 1.5 um
+       centred the offsets without mismatch (within 13.8 ps). With 20
+       samples steering_excursion was met (120.8 mV at ss_cold sample 10),
+       but phase_offset read 78.0 ps at ss_cold sample 12, 60.5 ps at tt
+       and 43.9 ps at ff_hot (spo, extracted core).
+     - The later hand-over keeps both sink switches in triode longer at
+       VCTRL 0.5 V, so the offset moves -2.29 ps for each mV of VDUMMY
+       above VCTRL, against -1.18 ps for the single-stage core. In the
+       mismatch samples VCTRL is still 0.37 to 0.63 V at 5 ns and drifts
+       by about 11 mV through the measured cycle.
+     - Not kept, because it trades one row for the other. The single-stage
+       core stays. With the PFD's attempt 3 steering_excursion is met.
+   * - ref_gate, vco, div15
+     - first_edge_skew, attempt 3. A scratch deck of the VCO at fixed
+       VTUNE, buffer, divider and ref_gate, with the start edge placed at
+       six phases across one VCO period, reproduced the open row: -0.019
+       to +0.329 ns at tt (schematic).
+     - The first DIVCLK edge after START falls anywhere in one VCO period
+       with the free-running ring's phase.
+     - The start edge stops the ring. div15 gains ARM (EN_DIV sampled on
+       the falling REF edge), RUN (START through a dlygate4sd3_1, which now
+       releases the prescaler) and HOLD (REF and ARM and not RUN). HOLD
+       gates the ring's first stage through a NOR with ENB, and a 1 um PMOS
+       joins N1 to VR, so the ring restarts from one state. The first
+       counted DIVCLK edge then came 1.060 to 1.072 ns after REF_G at all
+       six phases at tt.
+   * - ref_gate
+     - With the ring hold, a replica of two dlygate4sd1_1 for the RUN
+       delay left +0.090 to +0.155 ns at ff_hot (deck).
+     - Kit delays halve from ss_cold to ff_hot while the ring's restart
+       is set by its own frequency, and the hold width (0.85 ns at
+       ss_cold, 0.44 ns at ff_hot) changed the catch-up after the release.
+     - The RUN delay and its replica are one dlygate4sd3_1, whose delay
+       moves little with corner, and the replica's copy of the ring's
+       enable NOR is a nor2_1 instead of an inv_1. The deck's worst was
+       0.082 ns (ff_hot). Within one corner the skew still moves 41 to
+       78 ps with the ring's phase, because the charge that the ring draws
+       from VR before it stops depends on that phase. synth then read
+       first_edge_skew_ns 0.043 (tt), 0.068 (ff_hot) and 0.019 (ss_cold,
+       with the PFD and buffer changes above), freq_error_ppm 132.8,
+       53.7 and 181.7.
+   * - ref_gate, div15 (crossing)
+     - With the ring hold, the power-down current at ss_cold with 70 C
+       read 5.348 uA against the 5 uA row (4.369 uA before), at the
+       filter's lowest level (powerdown, schematic). The CI corners still
+       passed (4.815 uA at ff_hot).
+     - Not located. The rise is about 1 uA at every filter level. With
+       the supplies split, ref_gate drew 1.47 uA against 0.98 uA before
+       and the VCO 1 nA, and every new node of ref_gate, div15 and the
+       VCO sat at its rail.
+     - The ring hold is not kept, so first_edge_skew stays open with
+       three recorded attempts (two and three trim cells in the replica,
+       then the ring hold).

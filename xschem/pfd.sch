@@ -29,12 +29,12 @@ C {lab_pin.sym} -20 -500 0 0 {name=l15 lab=REF}
 C {lab_pin.sym} 20 -470 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 20 -500 0 1 {name=l17 lab=VSS}
 T {input inverter, light load} 30 -555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -600 0 0 {name=MP2U L=0.35 W=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8.sym} 250 -600 0 0 {name=MP2U L=0.15 W=0.96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 270 -570 0 1 {name=l18 lab=XU}
 C {lab_pin.sym} 230 -600 0 0 {name=l19 lab=RSTB}
 C {lab_pin.sym} 270 -630 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 270 -600 0 1 {name=l21 lab=VDD}
-T {lvt, low corner spread} 280 -655 0 0 0.2 0.2 {}
+T {short L, flat over PVT} 280 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 -500 0 0 {name=MN2U L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 270 -530 0 1 {name=l22 lab=XU}
 C {lab_pin.sym} 230 -500 0 0 {name=l23 lab=RSTB}
@@ -107,12 +107,12 @@ C {lab_pin.sym} 980 -350 0 0 {name=l67 lab=TU}
 C {lab_pin.sym} 1020 -380 0 1 {name=l68 lab=VDD}
 C {lab_pin.sym} 1020 -350 0 1 {name=l69 lab=VDD}
 T {switch drivers} 1030 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MN8U L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -250 0 0 {name=MN8U L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 1020 -280 0 1 {name=l70 lab=UPB}
 C {lab_pin.sym} 980 -250 0 0 {name=l71 lab=TU}
 C {lab_pin.sym} 1020 -220 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 1020 -250 0 1 {name=l73 lab=VSS}
-T {switch drivers} 1030 -305 0 0 0.2 0.2 {}
+T {fast fall, full UPB pulse} 1030 -305 0 0 0.2 0.2 {}
 C {capa.sym} 1300 -500 0 0 {name=Cw_REF m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1300 -530 0 0 {name=l74 lab=REF}
 C {lab_pin.sym} 1300 -470 0 0 {name=l75 lab=VSS}
@@ -156,12 +156,12 @@ C {lab_pin.sym} -20 100 0 0 {name=l99 lab=FB}
 C {lab_pin.sym} 20 130 0 1 {name=l100 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l101 lab=VSS}
 T {input inverter, light load} 30 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 0 0 0 {name=MP2D L=0.35 W=2.3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8_lvt}
+C {sky130_fd_pr/pfet_01v8.sym} 250 0 0 0 {name=MP2D L=0.15 W=0.96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=pfet_01v8}
 C {lab_pin.sym} 270 30 0 1 {name=l102 lab=XD}
 C {lab_pin.sym} 230 0 0 0 {name=l103 lab=RSTB}
 C {lab_pin.sym} 270 -30 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} 270 0 0 1 {name=l105 lab=VDD}
-T {lvt, low corner spread} 280 -55 0 0 0.2 0.2 {}
+T {short L, flat over PVT} 280 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 100 0 0 {name=MN2D L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 270 70 0 1 {name=l106 lab=XD}
 C {lab_pin.sym} 230 100 0 0 {name=l107 lab=RSTB}
@@ -234,12 +234,12 @@ C {lab_pin.sym} 980 250 0 0 {name=l151 lab=TD}
 C {lab_pin.sym} 1020 220 0 1 {name=l152 lab=VDD}
 C {lab_pin.sym} 1020 250 0 1 {name=l153 lab=VDD}
 T {switch drivers} 1030 195 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MN8D L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 350 0 0 {name=MN8D L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 1020 320 0 1 {name=l154 lab=DNB}
 C {lab_pin.sym} 980 350 0 0 {name=l155 lab=TD}
 C {lab_pin.sym} 1020 380 0 1 {name=l156 lab=VSS}
 C {lab_pin.sym} 1020 350 0 1 {name=l157 lab=VSS}
-T {switch drivers} 1030 295 0 0 0.2 0.2 {}
+T {fast fall, full DNB pulse} 1030 295 0 0 0.2 0.2 {}
 C {capa.sym} 1300 100 0 0 {name=Cw_FB m=1 value=2f footprint=1206 device="wire load"}
 C {lab_pin.sym} 1300 70 0 0 {name=l158 lab=FB}
 C {lab_pin.sym} 1300 130 0 0 {name=l159 lab=VSS}
@@ -301,18 +301,18 @@ C {lab_pin.sym} 730 600 0 0 {name=l195 lab=YD}
 C {lab_pin.sym} 770 570 0 1 {name=l196 lab=SE}
 C {lab_pin.sym} 770 600 0 1 {name=l197 lab=VDD}
 T {recovery only} 780 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 750 0 0 {name=MN22 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+C {sky130_fd_pr/nfet_01v8.sym} 250 750 0 0 {name=MN22 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 270 720 0 1 {name=l198 lab=RSTB}
 C {lab_pin.sym} 230 750 0 0 {name=l199 lab=YU}
 C {lab_pin.sym} 270 780 0 1 {name=l200 lab=SM}
 C {lab_pin.sym} 270 750 0 1 {name=l201 lab=VSS}
-T {NAND stack, sets pulse} 280 695 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MN23 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
+T {wide NAND, short reset fall} 280 695 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MN23 L=0.15 W=3.36 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 270 820 0 1 {name=l202 lab=SM}
 C {lab_pin.sym} 230 850 0 0 {name=l203 lab=YD}
 C {lab_pin.sym} 270 880 0 1 {name=l204 lab=VSS}
 C {lab_pin.sym} 270 850 0 1 {name=l205 lab=VSS}
-T {NAND stack, sets pulse} 280 795 0 0 0.2 0.2 {}
+T {wide NAND, short reset fall} 280 795 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MN24 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 spiceprefix=X model=nfet_01v8}
 C {lab_pin.sym} 520 770 0 1 {name=l206 lab=RSTB}
 C {lab_pin.sym} 480 800 0 0 {name=l207 lab=ENB}
