@@ -22,73 +22,73 @@ Each block's shortest bench at the crossings of the supply, temperature and proc
 | ss_cold_70C | buffer_stability | 78.17 | schematic | at least 60 deg | met |
 | ss_cold_70C | vco_startup | 4.102 | schematic | at most 25 ns | met |
 | ss_cold_70C | vco_drift | 13.54 | schematic | at most 50 ppm | met |
-| ss_cold_70C | pfd_reset | 259.2 | schematic | at least 150, at most 250 ps | missed |
+| ss_cold_70C | pfd_reset | 240.8 | schematic | at least 150, at most 250 ps | met |
 | ss_cold_70C | pfd_skew | 0.9 | schematic | at most 10 ps | met |
 | ss_cold_70C | vco_2g4 | 0.5896 | schematic | at least 0.55, at most 1.15 V | met |
 | ss_cold_70C | divider_margin | 120 | schematic | at least 119.9, at most 120.1 | met |
-| ss_cold_70C | phase_offset (no mismatch) | 4.342 | extracted core | at most 40 ps | met |
-| ss_cold_70C | steering_excursion (no mismatch) | 103.7 | extracted core | at most 150 mV | met |
+| ss_cold_70C | phase_offset (no mismatch) | 5.057 | extracted core | at most 40 ps | met |
+| ss_cold_70C | steering_excursion (no mismatch) | 77.5 | extracted core | at most 150 mV | met |
 | ss_cold_70C | cp_mismatch (no mismatch) | 1.297 | extracted core | at most 8 % | met |
 | ff_hot_0C | power_down | 3.769 | schematic | at most 5 uA | met |
 | ff_hot_0C | power_down | 1.147 | schematic | at most 5 uA | met |
 | ff_hot_0C | power_down | 0.1922 | schematic | at most 5 uA | met |
 | ff_hot_0C | power_down | 0.0427 | schematic | at most 5 uA | met |
 | ff_hot_0C | power_down | 0.04568 | schematic | at most 5 uA | met |
-| ff_hot_0C | buffer_stability | 74.49 | schematic | at least 60 deg | met |
+| ff_hot_0C | buffer_stability | 74.48 | schematic | at least 60 deg | met |
 | ff_hot_0C | vco_startup | 2.374 | schematic | at most 25 ns | met |
 | ff_hot_0C | vco_drift | 26.77 | schematic | at most 50 ppm | met |
-| ff_hot_0C | pfd_reset | 154.8 | schematic | at least 150, at most 250 ps | met |
+| ff_hot_0C | pfd_reset | 158.4 | schematic | at least 150, at most 250 ps | met |
 | ff_hot_0C | pfd_skew | 0.7 | schematic | at most 10 ps | met |
 | ff_hot_0C | vco_2g4 | 0.8902 | schematic | at least 0.55, at most 1.15 V | met |
 | ff_hot_0C | divider_margin | 120 | schematic | at least 119.9, at most 120.1 | met |
-| ff_hot_0C | phase_offset (no mismatch) | 11.47 | extracted core | at most 40 ps | met |
-| ff_hot_0C | steering_excursion (no mismatch) | 87.9 | extracted core | at most 150 mV | met |
+| ff_hot_0C | phase_offset (no mismatch) | 10.2 | extracted core | at most 40 ps | met |
+| ff_hot_0C | steering_excursion (no mismatch) | 60 | extracted core | at most 150 mV | met |
 | ff_hot_0C | cp_mismatch (no mismatch) | 0.1573 | extracted core | at most 8 % | met |
 | ff_hot_1V7 | power_down | 3.516 | schematic | at most 5 uA | met |
 | ff_hot_1V7 | power_down | 1.729 | schematic | at most 5 uA | met |
 | ff_hot_1V7 | power_down | 1.109 | schematic | at most 5 uA | met |
 | ff_hot_1V7 | power_down | 1.011 | schematic | at most 5 uA | met |
 | ff_hot_1V7 | power_down | 0.9944 | schematic | at most 5 uA | met |
-| ff_hot_1V7 | buffer_stability | 72.22 | schematic | at least 60 deg | met |
+| ff_hot_1V7 | buffer_stability | 72.2 | schematic | at least 60 deg | met |
 | ff_hot_1V7 | vco_startup | 3.089 | schematic | at most 25 ns | met |
 | ff_hot_1V7 | vco_drift | 19.64 | schematic | at most 50 ppm | met |
-| ff_hot_1V7 | pfd_reset | 198.8 | schematic | at least 150, at most 250 ps | met |
-| ff_hot_1V7 | pfd_skew | 0.9 | schematic | at most 10 ps | met |
+| ff_hot_1V7 | pfd_reset | 185 | schematic | at least 150, at most 250 ps | met |
+| ff_hot_1V7 | pfd_skew | 0.8 | schematic | at most 10 ps | met |
 | ff_hot_1V7 | vco_2g4 | 0.9301 | schematic | at least 0.55, at most 1.15 V | met |
 | ff_hot_1V7 | vco_2g4 | 0.724 | schematic | at least 0.55, at most 1.15 V | met |
 | ff_hot_1V7 | divider_margin | 120 | schematic | at least 119.9, at most 120.1 | met |
-| ff_hot_1V7 | phase_offset (no mismatch) | 4.623 | extracted core | at most 40 ps | met |
-| ff_hot_1V7 | steering_excursion (no mismatch) | 80.5 | extracted core | at most 150 mV | met |
+| ff_hot_1V7 | phase_offset (no mismatch) | 6.527 | extracted core | at most 40 ps | met |
+| ff_hot_1V7 | steering_excursion (no mismatch) | 58.6 | extracted core | at most 150 mV | met |
 | ff_hot_1V7 | cp_mismatch (no mismatch) | 0.5553 | extracted core | at most 8 % | met |
 | ss_rclow | power_down | 3.037 | schematic | at most 5 uA | met |
 | ss_rclow | power_down | 1.302 | schematic | at most 5 uA | met |
 | ss_rclow | power_down | 0.7619 | schematic | at most 5 uA | met |
 | ss_rclow | power_down | 0.7286 | schematic | at most 5 uA | met |
 | ss_rclow | power_down | 0.732 | schematic | at most 5 uA | met |
-| ss_rclow | buffer_stability | 76.53 | schematic | at least 60 deg | met |
+| ss_rclow | buffer_stability | 76.52 | schematic | at least 60 deg | met |
 | ss_rclow | vco_startup | 8.715 | schematic | at most 25 ns | met |
 | ss_rclow | vco_drift | 16.99 | schematic | at most 50 ppm | met |
-| ss_rclow | pfd_reset | 233.6 | schematic | at least 150, at most 250 ps | met |
-| ss_rclow | pfd_skew | 1.1 | schematic | at most 10 ps | met |
+| ss_rclow | pfd_reset | 240.4 | schematic | at least 150, at most 250 ps | met |
+| ss_rclow | pfd_skew | 0.8 | schematic | at most 10 ps | met |
 | ss_rclow | vco_2g4 | 0.8144 | schematic | at least 0.55, at most 1.15 V | met |
 | ss_rclow | vco_2g4 | 0.7051 | schematic | at least 0.55, at most 1.15 V | met |
 | ss_rclow | divider_margin | 120 | schematic | at least 119.9, at most 120.1 | met |
-| ss_rclow | phase_offset (no mismatch) | 15.97 | extracted core | at most 40 ps | met |
-| ss_rclow | steering_excursion (no mismatch) | 251.5 | extracted core | at most 150 mV | missed |
+| ss_rclow | phase_offset (no mismatch) | 3.381 | extracted core | at most 40 ps | met |
+| ss_rclow | steering_excursion (no mismatch) | 107.4 | extracted core | at most 150 mV | met |
 | ss_rclow | cp_mismatch (no mismatch) | 0.4638 | extracted core | at most 8 % | met |
 | ff_rchigh | power_down | 4.819 | schematic | at most 5 uA | met |
 | ff_rchigh | power_down | 2.471 | schematic | at most 5 uA | met |
 | ff_rchigh | power_down | 1.616 | schematic | at most 5 uA | met |
 | ff_rchigh | power_down | 1.433 | schematic | at most 5 uA | met |
 | ff_rchigh | power_down | 1.408 | schematic | at most 5 uA | met |
-| ff_rchigh | buffer_stability | 72.9 | schematic | at least 60 deg | met |
+| ff_rchigh | buffer_stability | 72.89 | schematic | at least 60 deg | met |
 | ff_rchigh | vco_startup | 1.779 | schematic | at most 25 ns | met |
 | ff_rchigh | vco_drift | 19.62 | schematic | at most 50 ppm | met |
-| ff_rchigh | pfd_reset | 171.4 | schematic | at least 150, at most 250 ps | met |
-| ff_rchigh | pfd_skew | 0.8 | schematic | at most 10 ps | met |
+| ff_rchigh | pfd_reset | 158.4 | schematic | at least 150, at most 250 ps | met |
+| ff_rchigh | pfd_skew | 0.6 | schematic | at most 10 ps | met |
 | ff_rchigh | vco_2g4 | 0.7454 | schematic | at least 0.55, at most 1.15 V | met |
 | ff_rchigh | vco_2g4 | 0.614 | schematic | at least 0.55, at most 1.15 V | met |
 | ff_rchigh | divider_margin | 120 | schematic | at least 119.9, at most 120.1 | met |
-| ff_rchigh | phase_offset (no mismatch) | 10.14 | extracted core | at most 40 ps | met |
-| ff_rchigh | steering_excursion (no mismatch) | 67.7 | extracted core | at most 150 mV | met |
+| ff_rchigh | phase_offset (no mismatch) | 13.63 | extracted core | at most 40 ps | met |
+| ff_rchigh | steering_excursion (no mismatch) | 72.5 | extracted core | at most 150 mV | met |
 | ff_rchigh | cp_mismatch (no mismatch) | 0.2671 | extracted core | at most 8 % | met |
