@@ -48,15 +48,15 @@ LOCK       output    high once the phase error has stayed in the window for 8 cy
 Leaf blocks are xschem schematics in xschem/. The levels above them (pump,
 prescaler, divider and burlock) are SPICE in spice/. The blocks are listed
 below with figures from the whole sign-off run of .ci/run on a clean clone of
-commit 7555876, each from the bench named. The pump core is simulated
+commit 550d20e, each from the bench named. The pump core is simulated
 extracted in every bench, the other blocks as schematics.
 
 =========== ================================================= ==============================================
 Block       Contents                                          Figure (bench)
 =========== ================================================= ==============================================
 bias        IBIAS diode and mirrors for pump, buffer and VCO  part of every closed-loop run (synth)
-ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     first-pair skew 0.024 ns at ss_cold (synth)
-pfd         two dynamic flops with NAND reset                 reset pulse 171 to 234 ps, path skew 1.1 ps (pfd)
+ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     first-pair skew 0.010 to 0.326 ns (synth)
+pfd         two dynamic flops with NAND reset                 reset pulse 158 to 240 ps, path skew 0.8 ps (pfd)
 lock_window width of (UP or DN) against a kit-cell delay      window 1.10 ns at ss_cold (lock_window)
 cp_core     cascoded mirrors, make-before-break steering      mismatch 3.1 % worst of 20 a corner (pump_dc),
             pairs and their drivers, drawn                    5.5 % alone with VDUMMY held (cp_core_dc)
@@ -121,20 +121,17 @@ path opened.
 =========
 
 The closed loop (bench synth) gave the figures below with the pump core
-extracted and the controller RTL co-simulated. The ss_cold column is from the
-clean-clone CI run of commit 7555876. The tt and ff_hot columns are from
-single-bench reruns (`signoff sim signoff/burlock.toml synth --corner tt` and
-`--corner ff_hot`), because synth there ran past its former 40-minute limit
-in that run.
+extracted, the other blocks as schematics and the controller RTL
+co-simulated, in the clean-clone CI run of commit 550d20e.
 
 ================================ ========= ========= =========
 Figure                           tt        ss_cold   ff_hot
 ================================ ========= ========= =========
 Preset error (ppm)               1003.3    1006.0    1065.2
-Frequency error, last 4 cycles   196.2     119.6     122.0
-Power (mW)                       5.89      5.26      6.59
-First-pair skew (ns)             0.110     0.024     0.360
-Filter move to first edge (mV)   -0.207    -0.369    -0.085
+Frequency error, last 4 cycles   179.5     137.6     91.6
+Power (mW)                       5.89      5.26      6.58
+First-pair skew (ns)             0.082     0.010     0.326
+Filter move to first edge (mV)   -0.081    -0.228    +0.028
 VCTRL at lock (V)                0.835     0.818     0.802
 ================================ ========= ========= =========
 
