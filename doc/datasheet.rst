@@ -57,7 +57,7 @@ Block       Contents                                          Figure (bench)
 bias        IBIAS diode and mirrors for pump, buffer and VCO  part of every closed-loop run (synth)
 ref_gate    REF gated by ENABLE, PFD_EN flop, REF replica     first-pair skew 0.010 to 0.326 ns (synth)
 pfd         two dynamic flops with NAND reset                 reset pulse 158 to 240 ps, path skew 0.8 ps (pfd)
-lock_window width of (UP or DN) against a kit-cell delay      window 1.10 ns at ss_cold (lock_window)
+lock_window width of (UP or DN) against a kit-cell delay      window 1.11 ns at ss_cold (lock_window)
 cp_core     cascoded mirrors, make-before-break steering      mismatch 3.1 % worst of 20 a corner (pump_dc),
             pairs and their drivers, drawn                    5.5 % alone with VDUMMY held (cp_core_dc)
 cp_buffer   folded cascode with a class-AB output             phase margin 72.8 deg worst (buffer_ac)

@@ -590,10 +590,12 @@ kept in the order in which they were met.
      - Kept. reset_ps 189.2 (tt), 240.4 (ss_cold and ss_rclow), 158.4
        (ff_hot, ff_rchigh and ff_hot at 0 C), 240.8 (ss_cold at 70 C) and
        185.0 ps (ff_hot at 1.7 V), path skew at most 0.9 ps (pfd bench,
-       schematic). spo with 20 samples (extracted pump core) gave
-       phase_offset 32.7 ps (tt sample 7), 49.3 ps (ss_cold sample 7) and
-       36.1 ps (ff_hot sample 7), and steering_excursion 87.6, 140.3 and
-       86.6 mV. The lock window rows are met at ss_cold and ff_hot.
+       schematic). spo with 20 samples (extracted pump core, before the
+       CB change) gave phase_offset 32.7 ps (tt sample 7), 49.3 ps
+       (ss_cold sample 7) and 36.1 ps (ff_hot sample 7), and
+       steering_excursion 87.6, 140.3 and 86.6 mV. The CI run of commit
+       550d20e, with CB, gave 32.6, 49.2 and 35.9 ps and the same
+       excursions. The lock window rows are met at ss_cold and ff_hot.
    * - cp_core
      - steering_excursion, attempt 1 (before the PFD's attempt 3). In the
        200 ps reset-only DN pulse at ss_cold, DN_GATE peaked at 1.40 V and
