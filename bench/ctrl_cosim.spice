@@ -4,12 +4,12 @@
 * d_cosim draws no supply current, so the power-down bench uses the
 * synthesised netlist instead of this wrapper.
 
-.subckt burlock_ctrl ENABLE REF_G IN_WINDOW EN_BIAS EN_PUMP EN_VCO EN_DIV LOCK VDD VSS
+.subckt burlock_ctrl ENABLE REF_G IN_WINDOW FB EN_BIAS EN_PUMP EN_VCO EN_DIV LOCK VDD VSS
 
 *------------------------------------------------------------------
 * Inputs
 *------------------------------------------------------------------
-ainput   [ENABLE REF_G IN_WINDOW]  [enable_d ref_d window_d]  ctrl_input
+ainput   [ENABLE REF_G IN_WINDOW FB]  [enable_d ref_d window_d fb_d]  ctrl_input
 .model ctrl_input adc_bridge in_low={vdd/2} in_high={vdd/2}
 + rise_delay=20p fall_delay=20p
 
@@ -18,7 +18,7 @@ ainput   [ENABLE REF_G IN_WINDOW]  [enable_d ref_d window_d]  ctrl_input
 *------------------------------------------------------------------
 * Compile build/ctrl/burlock_ctrl.vvp first. A missing file gives only
 * a warning and a controller whose outputs never move.
-actrl    [enable_d ref_d window_d]  [bias_d pump_d vco_d div_d lock_d]  ctrl_rtl
+actrl    [enable_d ref_d window_d fb_d]  [bias_d pump_d vco_d div_d lock_d]  ctrl_rtl
 .model ctrl_rtl d_cosim simulation="ivlng" delay=10p
 + sim_args=["$ROOT/build/ctrl/burlock_ctrl.vvp"]
 

@@ -5,12 +5,12 @@
 
 .include ../build/ctrl/burlock_ctrl_gates.spice
 
-.subckt burlock_ctrl ENABLE REF_G IN_WINDOW EN_BIAS EN_PUMP EN_VCO EN_DIV LOCK VDD VSS
+.subckt burlock_ctrl ENABLE REF_G IN_WINDOW FB EN_BIAS EN_PUMP EN_VCO EN_DIV LOCK VDD VSS
 
 *------------------------------------------------------------------
 * Gate netlist
 *------------------------------------------------------------------
-xcore    ENABLE REF_G IN_WINDOW bias_a pump_a vco_a div_a lock_a VDD VSS  burlock_ctrl_core
+xcore    ENABLE REF_G IN_WINDOW FB bias_a pump_a vco_a div_a lock_a VDD VSS  burlock_ctrl_core
 
 *------------------------------------------------------------------
 * Outputs

@@ -23,7 +23,8 @@ xwin    win_src  0 0 vdd vdd  in_window  sky130_fd_sc_hd__buf_2
 *------------------------------------------------------------------
 * Controller with kit-cell loads on every enable
 *------------------------------------------------------------------
-xctrl   enable ref_g in_window en_bias en_pump en_vco en_div lock vdd 0  burlock_ctrl
+* FB follows REF_G, as it does in lock
+xctrl   enable ref_g in_window ref_g en_bias en_pump en_vco en_div lock vdd 0  burlock_ctrl
 
 xl1     en_bias  0 0 vdd vdd  load1  sky130_fd_sc_hd__buf_1
 xl2     en_pump  0 0 vdd vdd  load2  sky130_fd_sc_hd__buf_1

@@ -7,6 +7,7 @@ module burlock_ctrl (
     input  logic enable,
     input  logic ref_clk,
     input  logic in_window,
+    input  logic fb,
     output logic en_bias,
     output logic en_pump,
     output logic en_vco,
@@ -19,6 +20,12 @@ module burlock_ctrl (
     logic [1:0] reset_sync;
     logic [2:0] stage;
     logic [2:0] window_count;
+    logic       ref_toggle;
+    logic [1:0] ref_seen;
+    logic       ref_armed;
+    logic       ref_lost;
+    logic [1:0] lost_sync;
+    logic       detector_on;
 
     // ------------------------------------------------------------------
     // Reset synchroniser
@@ -41,10 +48,39 @@ module burlock_ctrl (
     assign {en_div, en_vco, en_pump} = stage;
 
     // ------------------------------------------------------------------
+    // Reference-loss detector
+    // ------------------------------------------------------------------
+    // REF_G toggles a flop on its falling edge, half a cycle from the FB
+    // rising edge in lock, so FB samples it clear of its change. Once a
+    // toggle has been seen, an FB edge that finds none means REF has stopped.
+    always_ff @(negedge ref_clk or negedge en_bias)
+        if (!en_bias) ref_toggle <= 1'b0;
+        else          ref_toggle <= ~ref_toggle;
+
+    always_ff @(posedge fb or negedge en_div)
+        if (!en_div) begin
+            ref_seen  <= 2'b00;
+            ref_armed <= 1'b0;
+            ref_lost  <= 1'b0;
+        end else begin
+            ref_seen  <= {ref_seen[0], ref_toggle};
+            ref_armed <= ref_armed || ref_seen[0] != ref_seen[1];
+            ref_lost  <= ref_armed && ref_seen[0] == ref_seen[1];
+        end
+
+    // The loss clears the lock detector at once, since nothing clocked by
+    // REF_G runs then, and its release waits for two REF_G edges.
+    always_ff @(posedge ref_clk or posedge ref_lost)
+        if (ref_lost) lost_sync <= 2'b11;
+        else          lost_sync <= {lost_sync[0], 1'b0};
+
+    // ------------------------------------------------------------------
     // Lock detector
     // ------------------------------------------------------------------
-    always_ff @(posedge ref_clk or negedge en_bias)
-        if (!en_bias) begin
+    assign detector_on = en_bias && !lost_sync[1];
+
+    always_ff @(posedge ref_clk or negedge detector_on)
+        if (!detector_on) begin
             window_count <= '0;
             lock         <= 1'b0;
         end else if (!en_div || !in_window) begin

@@ -8,7 +8,7 @@
 
 * reference and wake-up
 xgate  REF ENABLE START REF_G REF_PFD PFD_EN VDD VSS                     ref_gate
-xctrl  ENABLE REF_G IN_WINDOW EN_BIAS EN_PUMP EN_VCO EN_DIV LOCK VDD VSS burlock_ctrl
+xctrl  ENABLE REF_G IN_WINDOW FB EN_BIAS EN_PUMP EN_VCO EN_DIV LOCK VDD VSS burlock_ctrl
 xbias  IBIAS EN_BIAS IVCO ICP IBUF VDD VSS                               bias
 
 * phase detection
