@@ -8,8 +8,15 @@ XSCHEM  := xschem --rcfile xschem/xschemrc -n -s -q -x --tcl 'set undo_type memo
 CELLS   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLIST := $(CELLS:%=build/netlist/%.spice)
 CTRL    := build/ctrl/burlock_ctrl.vvp
+CTRL_FLOW  := build/ctrl/orfs
+CTRL_SYNTH := $(CTRL_FLOW)/results/sky130hd/burlock_ctrl/base/1_2_yosys.v
+KIT_LIB    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+MODEL   := build/model/burlock_model.vvp
+MODEL_SV := model/burlock_files.sv model/burlock_table.sv model/burlock_pfd.sv model/burlock_window.sv \
+            model/burlock_pump.sv model/burlock_filter.sv model/burlock_vco.sv model/burlock_divider.sv \
+            model/burlock_model.sv
 
-.PHONY: all deps netlists ctrl typ test signoff draw layout model logic sweeps clean
+.PHONY: all deps netlists ctrl typ test signoff draw layout model model-build logic sweeps clean
 
 all: netlists ctrl
 
@@ -33,21 +40,34 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist $<
 	@test -s $@
 
-ctrl: $(CTRL) build/ctrl/burlock_ctrl_gates.spice
+ctrl: $(CTRL) build/ctrl/burlock_ctrl_gates.spice $(MODEL)
 
 $(CTRL): rtl/burlock_ctrl.sv
 	@mkdir -p build/ctrl
 	iverilog -g2012 -o $@ $<
 
-# Yosys reads the Liberty through a link because its scripts expand no
-# environment variable, and its abc hangs under a long TMPDIR.
-build/ctrl/burlock_ctrl_gates.json: rtl/burlock_ctrl.sv flow/ctrl_synth.ys
-	@mkdir -p build/ctrl
-	ln -sfn $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib build/ctrl/
-	TMPDIR=/tmp yosys -q -l build/ctrl/ctrl_synth.log flow/ctrl_synth.ys
+# The power-down bench simulates the gates of the flow's own synthesis, so
+# the routed controller and the one in ngspice come from one netlist. Yosys
+# only converts it, under a short TMPDIR because its abc hangs under a long one.
+$(CTRL_SYNTH): rtl/burlock_ctrl.sv flow/config.mk flow/ctrl.sdc flow/ctrl_flow.py
+	@rm -rf $(CTRL_FLOW)
+	$(PYTHON) flow/ctrl_flow.py --synth $(CTRL_FLOW)
+
+build/ctrl/burlock_ctrl_gates.json: $(CTRL_SYNTH)
+	TMPDIR=/tmp yosys -q -l build/ctrl/gates_json.log -p 'read_liberty -lib $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib; read_verilog $<; hierarchy -check -top burlock_ctrl; check -assert -noinit; write_json $@'
 
 build/ctrl/burlock_ctrl_gates.spice: build/ctrl/burlock_ctrl_gates.json tools/gates_to_spice.py
 	$(PYTHON) tools/gates_to_spice.py $< -o $@
+
+# ------------------------------------------------------------------
+# Loop model
+# ------------------------------------------------------------------
+# The package of burlock_files.sv must be compiled first.
+model-build: $(MODEL)
+
+$(MODEL): $(MODEL_SV) rtl/burlock_ctrl.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SV) rtl/burlock_ctrl.sv
 
 # ------------------------------------------------------------------
 # Runs
@@ -65,7 +85,7 @@ typ: deps netlists ctrl draw
 	tail -n +1 -F $(TYP_LOG) 2> /dev/null & follow=$$!; \
 	wait $$sim; sleep 1; kill $$follow; \
 	cat build/typ.log; \
-	grep -q '^ngspice_cpu_s = ' $(TYP_LOG)
+	grep -q '^total_cpu_s = ' $(TYP_LOG)
 
 test: deps
 	$(PYTHON) -m pytest -q tests
@@ -91,14 +111,23 @@ layout: netlists draw
 # ------------------------------------------------------------------
 # Sweeps, recorded in runs/
 # ------------------------------------------------------------------
-# A sweep that misses a row is recorded, not stopped. The model's parts of
-# the sweeps are not built yet and are named as such.
+# A sweep that misses a row is recorded, not stopped.
 sweeps: deps netlists ctrl draw
 	$(PYTHON) tools/sweeps.py
 
-# Not built yet: each is listed in signoff/pending
-model logic:
-	@echo "make $@: not built yet (see signoff/pending)"; exit 1
+# ------------------------------------------------------------------
+# Model and controller
+# ------------------------------------------------------------------
+# model fits the loop model at each corner, runs its wake-ups and spur, and
+# compares it with the transistors: the skew run where VCTRL travels, and
+# the closed loop of synth, which alone takes about 30 CPU minutes a corner.
+model: deps netlists ctrl draw
+	signoff sim $(CONFIG) model loop_skew synth --corner tt,ss_cold,ff_hot --out build/signoff/model -j 8
+
+logic: deps ctrl
+	$(PYTHON) tb/run.py ctrl_bench
+	$(PYTHON) tb/run.py ctrl_reset
+	$(PYTHON) flow/ctrl_flow.py build/ctrl_flow
 
 clean:
 	rm -rf build

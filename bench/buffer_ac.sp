@@ -84,6 +84,10 @@ foreach state 1 2 3
     let loop  = h / (1 - h)
     let gain  = db(loop)
     let phase = 180 * cph(loop) / pi
+    set wr_vecnames
+    set wr_singlescale
+    set table = "loop_gain{$state}_{$level}.txt"
+    wrdata $table gain phase
 
     * a loop that never crosses 0 dB gets no margin
     let margin = 0

@@ -9,8 +9,11 @@ import sys
 import time
 from pathlib import Path
 
+import numpy
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
 from measure import ngspice  # noqa: E402
 from measure.waveform import (MeasureError, column, crossings, error_ppm, first_after, largest,  # noqa: E402
@@ -120,13 +123,13 @@ wrdata {table.name} v(DIVCLK)
 
 
 def search_preset(environment):
-    """VTUNE giving the preset frequency, by the secant method."""
+    """VTUNE giving the preset frequency, by the secant method, and every point the search ran."""
     goal = TARGET_HZ * (1 + PRESET_OFFSET)
     points = [(vtune, vco_frequency(environment, vtune, index)) for index, vtune in enumerate((0.75, 0.95))]
     for index in range(2, SEARCH_RUNS):
         (v0, f0), (v1, f1) = points[-2], points[-1]
         if abs(f1 / goal - 1) <= SEARCH_ACCURACY:
-            return v1, f1
+            return v1, f1, points
         if f1 == f0:
             break
         vtune = min(max(v1 + (goal - f1) * (v1 - v0) / (f1 - f0), 0.0), environment["vdd"])
@@ -134,7 +137,7 @@ def search_preset(environment):
     vtune, frequency = points[-1]
     if abs(frequency / goal - 1) > SEARCH_ACCURACY:
         raise MeasureError(f"VCO search ended {error_ppm(frequency, goal):.0f} ppm from its goal after {len(points)} runs")
-    return vtune, frequency
+    return vtune, frequency, points
 
 
 # ------------------------------------------------------------------
@@ -144,7 +147,7 @@ SAVED = ["v(xdut.divclk)", "v(xdut.ref_pfd)", "v(xdut.fb)", "v(xdut.pfd_en)", "v
          "v(xdut.vtune)", "v(lock)", "i(vdd)"]
 
 
-def closed_loop(environment, vtune, stop=STOP_S, saved=SAVED, name="closed_loop"):
+def closed_loop(environment, vtune, stop=STOP_S, saved=SAVED, name="closed_loop", minutes=MINUTES):
     """The whole macro from ENABLE to 0.5 us after the divider starts, filter preset to vtune."""
     # d_cosim sets the RTL inputs before its processes start, so a level held from time 0 is never seen as a
     # reset. ENABLE therefore falls once at 0.6 ns, as at the end of a frame, before it rises to start the run.
@@ -193,7 +196,7 @@ wrdata {table.name} {" ".join(saved)}
             reported["wall"] = now
             print(f"{name} still running after {(now - started) / 60:.0f} min", flush=True)
 
-    ngspice.run(deck, MINUTES, progress)
+    ngspice.run(deck, minutes, progress)
     return read_table(table)
 
 
@@ -245,16 +248,54 @@ def cycle_errors(data, vdd):
             for begin, end in zip(references[:-1], references[1:])]
 
 
+# ------------------------------------------------------------------
+# Model replay
+# ------------------------------------------------------------------
+def replay(environment, data, vtune, points):
+    """The loop model, fitted by its own block runs here, from the same preset and start as the closed loop.
+
+    VCTRL of both is compared at every REF edge of the 0.5 us closed loop. The model's VCO table holds only
+    the search's points, which span the preset's neighbourhood.
+    """
+    import fit
+    import model
+    folder = environment["dir"] / "fit"
+    fit.fit_corner(environment, folder, vco_points=points)
+    run = model.run_model(folder, environment["dir"], "replay", stop_s=STOP_S, start_v=vtune,
+                          enable_s=ENABLE_AT_S, ref_delay_s=REF_DELAY_S)
+    time, vdd = data["time"], environment["vdd"]
+    start = divider_start(data, vdd)
+    model_time = run["trace"]["time_s"]
+    edges = (model_time >= start) & (model_time <= start + CLOSED_LOOP_S)
+    if edges.sum() < round(CLOSED_LOOP_S * REFERENCE_HZ):
+        raise MeasureError(f"the model run holds {edges.sum()} REF edges of the closed loop")
+    model_vctrl = run["trace"]["vctrl_v"][edges]
+    transistor_vctrl = numpy.interp(model_time[edges], time, column(data, "v(xdut.vctrl)"))
+    with open(environment["dir"] / "replay_edges.csv", "w") as table:
+        table.write("time_s,transistor_vctrl_v,model_vctrl_v\n")
+        for row in zip(model_time[edges], transistor_vctrl, model_vctrl):
+            table.write("{:.6e},{:.6f},{:.6f}\n".format(*row))
+    return {
+        "vctrl_error_mv": 1e3 * float(numpy.max(numpy.abs(model_vctrl - transistor_vctrl))),
+        "vctrl_first_transistor_v": float(transistor_vctrl[0]),
+        "vctrl_first_model_v": float(model_vctrl[0]),
+        "model_cpu_s": run["cpu_s"],
+    }
+
+
 def main():
     found = environment()
-    vtune, preset_hz = search_preset(found)
+    vtune, preset_hz, points = search_preset(found)
     print(f"preset_vtune_v = {vtune:.6f}")
     print(f"preset_error_ppm = {error_ppm(preset_hz, TARGET_HZ):.1f}")
     data = closed_loop(found, vtune)
     for name, value in figures(data, found["vdd"], vtune).items():
         print(f"{name} = {value:.6g}")
     print("error in each reference cycle (ppm): " + " ".join(f"{value:+.0f}" for value in cycle_errors(data, found["vdd"])))
-    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    print(f"ngspice_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}", flush=True)
+    for name, value in replay(found, data, vtune, points).items():
+        print(f"{name} = {value:.6g}")
+    print(f"total_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

@@ -42,7 +42,25 @@ OUT        output    2.4 GHz carrier, rail to rail into 200 fF
 LOCK       output    high once the phase error has stayed in the window for 8 cycles
 ========== ========= ===============================================================
 
-3 Blocks
+3 Operating conditions
+======================
+
+The macro is specified over the conditions below. Every row is simulated
+at three corners: tt (1.8 V, 27 C), ss_cold (ss devices, 1.7 V, 0 C,
+resistors and capacitors high) and ff_hot (ff devices, 1.9 V, 70 C,
+resistors and capacitors low).
+
+=================== ===================================================
+Condition           Value
+=================== ===================================================
+Supply              1.7 to 1.9 V
+Temperature         0 to 70 C
+REF                 20 MHz, CMOS levels, through 50 Ohm in the benches
+IBIAS               10 uA from an outside PMOS mirror
+OUT load            200 fF (a kit MIM capacitor in the benches)
+=================== ===================================================
+
+4 Blocks
 ========
 
 Leaf blocks are xschem schematics in xschem/. The levels above them (pump,
@@ -70,7 +88,7 @@ tspc_div2   TSPC divide-by-2 with reset                       as above
 div15       kit-cell counter by 15 and the start flop         as above
 =========== ================================================= ==============================================
 
-4 Loop
+5 Loop
 ======
 
 The loop is designed for about 1.7 MHz of bandwidth and 54 deg of phase
@@ -90,7 +108,7 @@ corner. At ff_hot the gain near the 2.4 GHz point is about 7 GHz/V on the
 first cut, well above the 2.8 GHz/V for which the loop was designed, so the
 loop is wider and less damped there than planned.
 
-5 Wake-up and power-down
+6 Wake-up and power-down
 ========================
 
 The controller resets while ENABLE is low and releases its reset through a
@@ -113,11 +131,16 @@ through a kit-cell replica of the start-to-FB latency, so the first pair
 compared is the next REF edge and the first full-count FB edge. LOCK rises
 after 8 consecutive in-window cycles and falls on an out-of-window cycle.
 
+If REF stops in RUN, a detector clocked by FB sees no new REF toggle at
+an FB edge and clears LOCK and the in-window count at once, within 3 FB
+periods of the last REF edge. Its release is synchronised to REF, so LOCK
+counts 8 new cycles once REF returns.
+
 In power-down a weak divider, switched directly by ENABLE, holds the filter
 near VDD/2, and every device whose gate sits on VCTRL or VTUNE has its DC
 path opened.
 
-6 Results
+7 Results
 =========
 
 The closed loop (bench synth) gave the figures below with the pump core
@@ -140,8 +163,75 @@ tools/results.py writes from that run. The rows that the specification
 judges on the model, and the rows still missed, are listed in
 signoff/pending.
 
-7 Layout
-========
+8 Lock time, LOCK and spur
+==========================
+
+The lock time and the spur are judged on a real-number model of the loop in
+SystemVerilog (model/), run by Icarus with the controller RTL inside it. At
+each corner the model bench first simulates the blocks with the kit models
+and the extracted pump core: the VCO over VTUNE from 0 V to VDD, the pump's
+currents over VCTRL from 0 V to VDD, the PFD's reset pulse and path skew,
+the lock window's width, the pump's lock-state pulse, the single-sided
+pump charge, and the loop filter's R and C from AC runs of its netlist.
+It then runs wake-ups from the hold level and from either rail, a spur
+record in lock and a REF stop. The figures below come from the model
+bench runs of `make sweeps` (runs/model.md, run model_corners).
+
+================================== ========= ========= =========
+Figure (model)                     tt        ss_cold   ff_hot
+================================== ========= ========= =========
+Lock time from the hold level (us) 1.158     1.558     1.258
+Lock time from 0 V (us)            1.958     2.258     1.858
+Lock time from VDD (us)            2.158     2.458     2.108
+LOCK rise, worst start (us)        1.958     2.208     1.958
+Error at LOCK rise, worst (ppm)    743       540       490
+Divider start after ENABLE (ns)    258       258       258
+Spur at 20 MHz (dBc)               -69.85    -65.97    -64.56
+Pump current at 20 MHz (nA)        7.7       19.6      6.8
+LOCK fall after REF stops (ns)     437       246       436
+FB edges until LOCK falls          3         3         3
+================================== ========= ========= =========
+
+The lock time row of the specification (3.0 us) is met at every corner, and
+the stretch of 2.0 us is missed at every corner by the start from VDD. The
+transistor wake-up from the hold level at tt locked in 1.059 us against
+1.158 us in the model, and VCTRL of the two differed by at most 0.47 mV at
+a REF edge (runs/model.md).
+
+LOCK asserts that the phase error has stayed inside the window for 8
+reference cycles. It does not assert the 200 ppm lock. In the model LOCK
+rises 0.10 to 0.25 us before the lock time, with the frequency up to
+743 ppm off, and the loop settles to 200 ppm within the lock time of
+the table. A user that keys the transmitter on LOCK should wait a further
+0.3 us, or wait the lock time from ENABLE.
+
+The model follows the transistors where VCTRL moves. Over 20 cycles of a
+fixed 1 ns FB lag without the VCO, VCTRL travels about 45 mV, and the
+largest difference at a REF edge is given as skew agreement. In the 0.5 us
+closed loop of synth the model, fitted by synth's own block runs, is
+replayed from the same preset (vctrl agreement).
+
+9 Controller
+============
+
+The controller is verified by a self-checking testbench (tb/ctrl_bench.sv)
+and a reset test (tb/ctrl_reset.sv) in Icarus, and is placed and routed by
+the stock OpenROAD flow for sky130hd at its slow and fast corners with a
+5 % derate (flow/ctrl_flow.py). The figures below come from single runs
+of tb/run.py and flow/ctrl_flow.py on the committed RTL.
+
+==================================== ==========
+Figure                               Value
+==================================== ==========
+Testbench cases, failures            27, 0
+Unknown outputs after reset          0
+Setup slack, worst corner (ns)       24.92
+Hold slack, worst corner (ns)        0.132
+Routing, antenna and unrouted        0
+==================================== ==========
+
+10 Layout
+=========
 
 Only the pump core is drawn. layout/cp_core.tcl places it with the PDK's
 device generators in Magic: the source and sink mirrors are common-centroid
@@ -156,18 +246,20 @@ netlist (capacitance only).
    Figure 1. The drawn pump core, rendered from build/layout/cp_core.gds by
    tools/layout_png.py (generated).
 
-8 Verification
-==============
+11 Verification
+===============
 
-Every bench is an ngspice deck in bench/ except synth, which is a Python
-command that writes its own decks. The benches are listed in the following
+Every bench is an ngspice deck in bench/ except synth, model and
+loop_skew, which are Python commands that write their own decks, and the
+controller's three benches. The benches are listed in the following
 table.
 
 ============ ======================================================== ===================================
 Bench        Run                                                      Prints
 ============ ======================================================== ===================================
 synth        VCO search for a preset 0.1 % above 2.4 GHz, closed loop  freq_error_ppm, power_mw, vctrl_v,
-             from ENABLE to 0.5 us after the divider starts            first_edge_skew_ns, filter_move_mv
+             from ENABLE to 0.5 us after the divider starts, block     first_edge_skew_ns, filter_move_mv,
+             fit and model replay                                      vctrl_error_mv
 pump_dc      up and down currents over VCTRL 0.5 to 1.2 V              mismatch_pct
 spo          PFD, pump and filter, two skews at VCTRL 0.5 and 1.2 V    offset_ps, common_excursion_mv
 powerdown    ENABLE low, REF running, filter at five levels            idd_ua
@@ -181,6 +273,14 @@ divider      vco_buffer, prescaler and div15 driven from a RING-like   div_ratio
 cp_core_dc   the drawn core alone, VDUMMY held (cp_core.toml)         mismatch_pct
 pfd          reset pulse and path skew                                 reset_ps, path_skew_ps
 lock_window  FB skews of plus and minus 0.6, 2 and 20 ns               in_window_*
+model        block fit, model wake-ups from the hold level and either  lock_time_us, spur_dbc,
+             rail, spur record, REF stop                               pulse_20mhz_na, lock_drop_ns
+loop_skew    PFD, pump, buffer and filter under 1 ns FB lag, 20        skew_error_pct
+             cycles, against the model
+ctrl_bench   controller testbench around the model's window and loop   failures, cases
+ctrl_reset   controller from unknown state, ENABLE low, REF running    unknown_outputs
+ctrl_flow    OpenROAD flow of the controller, slow and fast corners    setup_slack_ns, hold_slack_ns,
+                                                                       violations
 ============ ======================================================== ===================================
 
 The preset of synth is 0.1 % above 2.4 GHz on purpose. A loop that does not

@@ -42,8 +42,13 @@ change made to the plan and the run that now covers it.
      - The lock window compares the width of (UP or DN) with a kit-cell
        delay of about 1 ns, so an error of either sign is seen.
      - lock_window bench at plus and minus 0.6, 2 and 20 ns of FB skew,
-       every corner (project rows window_*). The controller bench cases
-       and the model's wake-up are not yet covered.
+       every corner (project rows window_*). ctrl_bench keeps LOCK low with
+       FB leading and lagging by 2 and 20 ns and at 0.5, 0.99, 1.01 and 2
+       times the reference (row ctrl_bench). The model bench prints LOCK's
+       rise against the 200 ppm lock time from three starts at every
+       corner: LOCK rises 0.15 to 0.25 us before it (doc/failures.rst),
+       so this part of the test is missed and the datasheet states what
+       LOCK guarantees.
    * - DR-3
      - A reset pulse of 400 ps at ss_cold with 8 % pump mismatch gives
        33 ps of offset plus 10 ps of path skew, over the 40 ps limit.
@@ -56,17 +61,21 @@ change made to the plan and the run that now covers it.
        acquisition and the lock time reaches 2.5 to 2.9 us.
      - medium
      - A weak divider opened directly by ENABLE holds the filter near
-       VDD/2 in power-down. The model's pump is to be fitted from 0 V to
+       VDD/2 in power-down. The model's pump is fitted from 0 V to
        VDD.
-     - powerdown bench (hold current inside power_down). The model's
-       wake-up from the hold level and from either rail is not yet
-       covered.
+     - powerdown bench (hold current inside power_down). The model bench
+       fits the pump from 0 V to VDD and prints the lock time from the
+       hold level and from either rail at every corner (row lock_time,
+       worst of the three).
    * - DR-5
      - At ff_hot the filter's transimpedance at 20 MHz is 994 Ohm, so the
        first budget of 240 nA of pump current at 20 MHz gives -35.5 dBc.
      - medium
      - The pump's 20 MHz component is budgeted at 140 nA at ff_hot.
-     - Not yet covered: the model and its spur run are not built.
+     - The model bench prints spur_dbc at every corner from that corner's
+       transistor lock-state pulse, with the pump current's 20 MHz
+       component (row spur); make sweeps repeats it over 256 cycles
+       (runs/model.md).
    * - DR-6
      - In power-down with the filter at its lock point or at VDD the
        V-to-I conducts 80 uA or more.
@@ -205,10 +214,13 @@ that now cover them.
        window's verdict can be stale when UP stays high across reference
        edges.
      - medium
-     - The controller bench and the model are to measure the frequency
+     - The controller bench and the model measure the frequency
        error when LOCK rises and LOCK's behaviour with FB at 0.5, 0.99,
        1.01 and 2 times the reference.
-     - Not yet covered: the controller bench and the model are not built.
+     - ctrl_bench's cases with FB at 0.5, 0.99, 1.01 and 2 times the
+       reference (row ctrl_bench). The model bench prints LOCK's rise and
+       the frequency error at that rise for three starts at every corner,
+       and the datasheet states the worst as what LOCK guarantees.
 
 4 Review of the plan for corners, layout, model and logic
 =========================================================
@@ -244,7 +256,9 @@ their cover are given below.
      - A project row compares the model's PFD, pump and filter with the
        transistors over 20 cycles of a fixed 1 ns skew, and make sweeps
        compares the full wake-up run with the model.
-     - Not yet covered: the model is not built.
+     - Project row skew_agreement (bench loop_skew, every corner), and
+       the transistor wake-up against the model in make sweeps
+       (runs/model.md).
    * - RV-3
      - The crossings left out passives against transistors, where the
        VCO's degeneration resistor and the buffer's MIM capacitors move
@@ -269,4 +283,6 @@ their cover are given below.
      - medium
      - A reference-loss detector clocked by FB clears LOCK within 3 FB
        periods of the last reference edge.
-     - Not yet covered: the controller bench and the model are not built.
+     - ctrl_bench's cases of REF stopping low and high after lock (row
+       ctrl_bench), and the model bench's REF-stop run, which prints
+       lock_drop_ns and the FB edges before LOCK falls at every corner.

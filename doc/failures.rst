@@ -672,3 +672,33 @@ kept in the order in which they were met.
      - The ring hold is not kept, so first_edge_skew stays open with
        three recorded attempts (two and three trim cells in the replica,
        then the ring hold).
+   * - model (pump)
+     - The project row skew_agreement read 6.17 % at tt against 5 %: over
+       20 cycles of 1 ns FB lag VCTRL rose 48.04 mV in the model and
+       45.25 mV in the transistors (`signoff sim signoff/burlock.toml
+       loop_skew --corner tt`, extracted core, other blocks schematic).
+     - A path steered alone delivers less than its static current,
+       because its mirror rings as it switches (190, 156 and 185 uA over
+       a 2 ns UP pulse). With VCTRL held, the charge above the zero-skew
+       pulse was 0.976, 0.951 and 0.927 of the static current times the
+       skew for 0.5, 1 and 2 ns. The model used the static currents.
+     - The fit measures that ratio for UP and for DN alone at 2 ns of
+       skew, away from the 1 ns that the row judges, and the model's pump
+       scales a path steered alone by it (0.927 and 0.925 at tt). The
+       same run then read 1.58 %.
+   * - lock_window, controller (LOCK)
+     - In the model at every corner, LOCK rises 0.10 to 0.25 us before
+       the 200 ppm lock time, with the frequency 408 to 743 ppm off
+       (model bench, runs of `make sweeps` at tt, ss_cold and ff_hot).
+       The test of the lock window's finding in the design review asks
+       for LOCK never to rise before the lock.
+     - Eight cycles inside a window of 0.9 to 1.2 ns bound the phase
+       error, not the frequency. In the slow tail set by the filter zero
+       the phase error is small while the frequency is still several
+       hundred ppm off.
+     - Not fixed. With the hand-written model parameters of the tests, a
+       window of 0.9, 0.7 and 0.5 ns raised LOCK at 556, 393 and 216 ppm
+       from the worst start, and the window rows need a skew of 0.6 ns to
+       read in window, so no window that meets them gives 200 ppm. The
+       count of 8 cycles is the specification's. The datasheet states
+       the frequency error that LOCK guarantees.

@@ -95,6 +95,30 @@ def test_unconnected_pin_fails(tmp_path):
         run(tmp_path, design)
 
 
+def test_open_tie_output_gets_own_net(tmp_path):
+    design = tiny()
+    cells = design["modules"]["tiny"]["cells"]
+    cells["$auto$ff$12"]["connections"]["D"] = [8]
+    cells["_20_"] = {"type": "sky130_fd_sc_hd__conb_1", "connections": {"HI": [8]}}
+    tie = [line for line in instances(run(tmp_path, design)) if line[-1] == "sky130_fd_sc_hd__conb_1"]
+    assert tie == [["x4", "VSS", "VSS", "VDD", "VDD", "n8", "n20_lo_open", "sky130_fd_sc_hd__conb_1"]]
+
+
+def test_open_output_of_other_cell_fails(tmp_path):
+    design = tiny()
+    del design["modules"]["tiny"]["cells"]["$abc$1$auto$11"]["connections"]["Y"]
+    with pytest.raises(GateError, match="Y unconnected"):
+        run(tmp_path, design)
+
+
+def test_numeric_wire_name_is_prefixed(tmp_path):
+    design = tiny()
+    design["modules"]["tiny"]["netnames"]["mid"]["hide_name"] = 1
+    design["modules"]["tiny"]["netnames"]["_00_"] = {"hide_name": 0, "bits": [7]}
+    first = instances(run(tmp_path, design))[0]
+    assert first[-2] == "n00"
+
+
 def test_undefined_constant_fails(tmp_path):
     design = tiny()
     design["modules"]["tiny"]["cells"]["$auto$ff$12"]["connections"]["D"] = ["x"]

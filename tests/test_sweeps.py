@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------
 # test_sweeps.py  --  sweep records from known values
 # ------------------------------------------------------------------
+import numpy as np
 import pytest
 
 from tools import sweeps
@@ -79,3 +80,30 @@ def test_printed_figure_missing_fails(tmp_path):
     write_run(tmp_path, "pump_dc", "tt", "mismatch_pct = 1\n")
     with pytest.raises(sweeps.SweepError):
         sweeps.printed_figures(tmp_path, CROSSING_ROWS)
+
+
+def test_wake_edges(tmp_path):
+    edges = tmp_path / sweeps.WAKE_EDGES
+    edges.parent.mkdir(parents=True)
+    edges.write_text("time_s,vctrl_v,vtune_v,error_ppm,lock\n"
+                     "3.1e-07,0.816500,0.816500,-812.4,0\n"
+                     "3.6e-07,0.816400,0.816450,-640.0,1\n")
+    (tmp_path / sweeps.WAKE_LOG).write_text("hold_v = 0.816538\nlock_time_us = 1.2\n")
+    rows, printed = sweeps.wake_edges(tmp_path)
+    assert printed == {"hold_v": 0.816538, "lock_time_us": 1.2}
+    assert rows == [(3.1e-07, 0.8165, -812.4, 0.0), (3.6e-07, 0.8164, -640.0, 1.0)]
+
+
+def test_wake_edges_missing_fails(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.wake_edges(tmp_path)
+
+
+def test_wake_table_interpolates_the_model():
+    transistor = [(1e-7, 0.80, -100.0, 0.0), (1.5e-7, 0.81, 50.0, 1.0)]
+    model = {"time_s": np.array([0.0, 2e-7]), "vctrl_v": np.array([0.80, 0.82]),
+             "frequency_hz": np.array([2.4e9, 2.4e9 * (1 + 200e-6)])}
+    lines, worst = sweeps.wake_table(transistor, model)
+    assert [cells(line) for line in lines[2:]] == [["100.0", "0.80000", "0.81000", "+10.00", "-100", "+100", "0"],
+                                                   ["150.0", "0.81000", "0.81500", "+5.00", "+50", "+150", "1"]]
+    assert abs(worst - 0.01) < 1e-12

@@ -13,6 +13,7 @@ KIT_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 TIE_CELL = "sky130_fd_sc_hd__conb_1"
 RAILS = {"VGND": "VSS", "VNB": "VSS", "VPB": "VDD", "VPWR": "VDD"}
 TIE_NETS = {"1": "tie_hi", "0": "tie_lo"}
+TIE_PINS = ("HI", "LO")
 
 
 class GateError(Exception):
@@ -72,8 +73,11 @@ def read_netlist(path, top):
     return module
 
 
+# A name that starts with a digit is prefixed, because a SPICE reader may
+# take a node such as 00 for ground.
 def spice_name(name):
-    return re.sub(r"_+", "_", re.sub(r"[^A-Za-z0-9_]", "_", name)).strip("_")
+    name = re.sub(r"_+", "_", re.sub(r"[^A-Za-z0-9_]", "_", name)).strip("_")
+    return f"n{name}" if name[:1].isdigit() else name
 
 
 def net_names(module):
@@ -116,6 +120,20 @@ def net_names(module):
 # ------------------------------------------------------------------
 # Conversion
 # ------------------------------------------------------------------
+# A synthesis flow ties constants with one output of a conb_1 each and
+# leaves the other open, so that output gets a net of its own.
+def open_net(label, pin, names):
+    base = f"{spice_name(label) or 'tie'}_{pin.lower()}_open"
+    taken = {name.lower() for name in names.values()}
+    name = base
+    suffix = 1
+    while name.lower() in taken:
+        suffix += 1
+        name = f"{base}{suffix}"
+    names[f"open:{label}:{pin}"] = name
+    return name
+
+
 def convert(module, library, subckt, filename="gates.spice", source="gates.json"):
     names = net_names(module)
     ports = list(module["ports"]) + ["VDD", "VSS"]
@@ -142,6 +160,9 @@ def convert(module, library, subckt, filename="gates.spice", source="gates.json"
                 nodes.append(RAILS[pin])
                 continue
             bits = connections.get(pin)
+            if not bits and kind == TIE_CELL and pin in TIE_PINS:
+                nodes.append(open_net(label, pin, names))
+                continue
             if not bits:
                 raise GateError(f"cell {label} ({kind}) leaves pin {pin} unconnected")
             if len(bits) != 1:

@@ -13,8 +13,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "build" / "sweeps"
+TARGET_HZ = 2.4e9
+REF_HZ = 20e6
 
 CROSSING_BENCHES = ["vco", "pfd", "pump_dc", "spo", "buffer_ac", "divider", "powerdown"]
 
@@ -30,8 +34,14 @@ CROSSINGS = [
     ("ss_rclow",    "sweeps/crossings.toml", CROSSING_BENCHES, ["--samples", "0", "--corner", "ss_rclow"]),
     ("ff_rchigh",   "sweeps/crossings.toml", CROSSING_BENCHES, ["--samples", "0", "--corner", "ff_rchigh"]),
 ]
-NOT_BUILT = ["full transistor wake-up to lock at typical, against the model",
-             "the model's long spur run at each corner"]
+MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+MODEL = [("wakeup_tt", "sweeps/wakeup.toml", ["wakeup"], ["--corner", "tt"]),
+         ("model_corners", "signoff/burlock.toml", ["model"], ["--corner", ",".join(MODEL_CORNERS)])]
+WAKE_EDGES = "spec/wakeup/tt/edges.csv"
+WAKE_LOG = "spec/wakeup/tt/command.log"
+SPUR_START_S = 4e-6
+SPUR_CYCLES = 256
+PARTS = ["mismatch", "crossings", "model"]
 
 
 LABEL_NOTE = ("The pump core is simulated extracted in every bench through its layout key, and signoff labels a "
@@ -196,6 +206,81 @@ def crossing_table(cases, rows_of):
     return lines
 
 
+def wake_edges(folder):
+    """Time, VCTRL and frequency error at every REF edge of the transistor wake-up, and its hold level."""
+    path, log = folder / WAKE_EDGES, folder / WAKE_LOG
+    if not path.is_file() or not log.is_file():
+        raise SweepError(f"{path.parent}: no wake-up run")
+    with open(path) as handle:
+        rows = [(number(row["time_s"], path), number(row["vctrl_v"], path), number(row["error_ppm"], path),
+                 number(row["lock"], path)) for row in csv.DictReader(handle)]
+    if not rows:
+        raise SweepError(f"{path}: no edges")
+    printed = {}
+    for name in ("hold_v", "lock_time_us"):
+        found = re.findall(rf"^{name} = (\S+)$", log.read_text(), flags=re.M)
+        if len(found) != 1:
+            raise SweepError(f"{log}: no {name}")
+        printed[name] = number(found[0], log)
+    return rows, printed
+
+
+def wake_table(transistor, model):
+    """The transistor and model wake-ups side by side at every REF edge of the transistor run."""
+    times = [row[0] for row in transistor]
+    model_vctrl = np.interp(times, model["time_s"], model["vctrl_v"])
+    model_error = np.interp(times, model["time_s"], (model["frequency_hz"] / TARGET_HZ - 1) * 1e6)
+    lines = ["| REF edge (ns) | VCTRL transistors (V) | VCTRL model (V) | Difference (mV) | Error transistors (ppm) "
+             "| Error model (ppm) | LOCK transistors |", "|---|---|---|---|---|---|---|"]
+    for (when, vctrl, error, lock), other, other_error in zip(transistor, model_vctrl, model_error):
+        lines.append(f"| {when * 1e9:.1f} | {vctrl:.5f} | {other:.5f} | {1e3 * (other - vctrl):+.2f} | {error:+.0f} "
+                     f"| {other_error:+.0f} | {int(lock)} |")
+    worst = max(abs(other - row[1]) for row, other in zip(transistor, model_vctrl))
+    return lines, worst
+
+
+def model_record():
+    """The wake-up at typical against the model, and the model's long spur run at each corner."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import model
+    from measure import loop
+    lines = []
+    try:
+        transistor, printed = wake_edges(OUT / MODEL[0][0])
+        hold = printed["hold_v"]
+        params = OUT / MODEL[1][0] / "spec/model/tt/params"
+        stop = transistor[-1][0] + 1e-9
+        run = model.run_model(params, OUT / "model_runs", "wakeup_tt", stop_s=stop, start_v=hold)
+        table, worst = wake_table(transistor, run["trace"])
+        lock_time = loop.lock_time_s(run["trace"], model.ENABLE_S, TARGET_HZ)
+        lines += ["## Wake-up at typical", "",
+                  f"Both runs start from ENABLE with the three filter nodes at the hold level, {hold:.4f} V. The model "
+                  f"is fitted by the model bench at tt (run model_corners). The largest VCTRL difference at a REF edge "
+                  f"is {1e3 * worst:.2f} mV. The lock time is {printed['lock_time_us']:.3f} us in the transistors and "
+                  f"{lock_time * 1e6:.3f} us in the model.", ""]
+        lines += table
+    except (SweepError, model.MeasureError) as error:
+        lines += ["## Wake-up at typical", "", f"Not measured, {error}."]
+    lines += ["", "## Spur over a long record", "",
+              f"The model from the hold level, its phase recorded over {SPUR_CYCLES} reference cycles from "
+              f"{SPUR_START_S * 1e6:g} us, with each corner's own fit.", "",
+              "| Corner | Spur (dBc) | Pump 20 MHz component (nA) |", "|---|---|---|"]
+    for corner in MODEL_CORNERS:
+        try:
+            params = OUT / MODEL[1][0] / f"spec/model/{corner}/params"
+            end = SPUR_START_S + SPUR_CYCLES / REF_HZ + model.RECORD_STEP / 2
+            run = model.run_model(params, OUT / "model_runs", f"spur_{corner}", stop_s=end + 1e-9,
+                                  record_from_s=SPUR_START_S, record_to_s=end)
+            record = run["record"]
+            spur = loop.spur_dbc(record["time_s"], record["phase_cycles"], REF_HZ, cycles=SPUR_CYCLES)
+            current = loop.current_component_a(record["time_s"], record["charge_cos_c"], record["charge_sin_c"],
+                                               REF_HZ, cycles=SPUR_CYCLES)
+            lines.append(f"| {corner} | {spur:.2f} | {current * 1e9:.2f} |")
+        except (SweepError, model.MeasureError) as error:
+            lines.append(f"| {corner} | not measured, {error} | |")
+    return lines
+
+
 def ran(name):
     """The command line that made a case's run, as kept beside it."""
     kept = OUT / f"{name}.cmd"
@@ -238,20 +323,24 @@ def record(which):
                      ["Each block's shortest bench at the crossings of the supply, temperature and process ranges, "
                       "without mismatch. ss_rclow and ff_rchigh are the corners of sweeps/crossings.toml. "
                       + LABEL_NOTE, ""])
+    if "model" in which:
+        write_record(ROOT / "runs" / "model.md", "Model against the transistors, and the long spur run",
+                     [ran(n) for n, c, b, o in MODEL], model_record(),
+                     ["The transistor run is the whole macro with the pump core extracted and the other blocks as "
+                      "schematics. " + LABEL_NOTE, ""])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("part", nargs="*", default=["mismatch", "crossings"], choices=["mismatch", "crossings"])
+    parser.add_argument("part", nargs="*", default=PARTS, choices=PARTS)
     parser.add_argument("--record-only", action="store_true", help="rewrite runs/ from the last runs")
     parser.add_argument("--case", action="append", default=[], help="run only this case (repeatable)")
     parser.add_argument("-j", type=int, default=os.cpu_count() or 2)
     args = parser.parse_args()
-    for part in NOT_BUILT:
-        print(f"sweeps: not built yet: {part}")
     missing = []
     if not args.record_only:
-        cases = (MISMATCH if "mismatch" in args.part else []) + (CROSSINGS if "crossings" in args.part else [])
+        cases = ((MISMATCH if "mismatch" in args.part else []) + (CROSSINGS if "crossings" in args.part else [])
+                 + (MODEL if "model" in args.part else []))
         if args.case:
             cases = [case for case in cases if case[0] in args.case]
             if not cases:

@@ -117,13 +117,14 @@ status 0. It ends with a non-zero status when a simulation fails.
 | `make test`   | pytest on measure/, the bench scripts, the sweep records and the gate-netlist converter |
 | `make draw`   | the pump core drawn by Magic into build/layout/, with no check               |
 | `make layout` | draw, then the core's DRC, LVS, extraction and row (`signoff/cp_core.toml`)  |
-| `make sweeps` | the pump's mismatch sweep (200 samples a corner) and the crossings, into runs/ |
+| `make model`  | the model bench, the skew comparison and synth at every corner: fit, wake-ups, spur, agreement |
+| `make logic`  | the controller testbench, the reset test and the OpenROAD flow of the controller |
+| `make sweeps` | the pump's mismatch sweep, the crossings, the transistor wake-up to lock against the model and the model's long spur run, into runs/ |
 | `make signoff`| `signoff run signoff/burlock.toml`, every bench at every corner               |
 
-`make model` and `make logic` are not built yet and stop with an error. `make sweeps` does not yet
-have the model's parts (the full wake-up run against the model and the long spur run) and says so.
-Every part of the specification that is not built, and every row not met, is listed in
-signoff/pending, which CI prints.
+`make model` runs synth too, so it takes about 30 minutes on 8 cores. The transistor wake-up of
+`make sweeps` takes about two CPU hours. Every row not met is listed in signoff/pending, which CI
+prints.
 
 The drawn pump core enters every bench of the synthesizer through the layout key of cp_core in
 signoff/burlock.toml, so those benches simulate its extracted netlist (capacitance only).
@@ -131,8 +132,10 @@ signoff/burlock.toml, so those benches simulate its extracted netlist (capacitan
 ## 5 Tools
 
 The benches run ngspice 45 with the sky130 models, xschem writes the leaf netlists, and Icarus
-Verilog runs the controller RTL inside ngspice through d_cosim. Yosys maps the controller to kit
-cells for the power-down bench, where d_cosim would draw no supply current. Magic draws the pump
+Verilog runs the controller RTL inside ngspice through d_cosim and runs its testbench and reset
+test. The controller is placed and routed by the stock OpenROAD flow (sky130hd) under $FLOW_HOME,
+and the power-down bench simulates the kit cells of that flow's own synthesis, because d_cosim
+would draw no supply current. Magic draws the pump
 core from layout/cp_core.tcl with the PDK's device generators, and KLayout renders its picture.
 Python 3 with numpy and scipy takes the measurements.
 
@@ -150,12 +153,14 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | spice/    | hand-written levels above the leaves: pump, prescaler, divider, burlock |
 | layout/   | Magic script that draws the pump core                                  |
 | rtl/      | wake-up controller, SystemVerilog                                     |
-| flow/     | controller synthesis script (Yosys)                                   |
-| tools/    | gate netlist to SPICE, results table, bench times, sweeps, layout picture |
-| bench/    | ngspice decks and the closed-loop bench script                        |
-| measure/  | waveform measurements (Python)                                        |
+| tb/       | controller testbench, reset test and their runner (Icarus)             |
+| flow/     | controller's OpenROAD flow script, settings and constraints            |
+| model/    | real-number model of the loop, SystemVerilog, one block a module       |
+| tools/    | gate netlist to SPICE, results table, bench times, sweeps, plots, layout picture |
+| bench/    | ngspice decks, the closed-loop, model, fit and skew bench scripts     |
+| measure/  | waveform, lock-time and spur measurements (Python)                    |
 | tests/    | known-answer tests, test inputs (cases/) and outside files (fixtures/) |
 | signoff/  | sign-off configurations, locked limits and the pending list           |
-| sweeps/   | the sweep-only configuration of the crossing corners                   |
+| sweeps/   | the sweep-only configurations: crossing corners and the wake-up run    |
 | runs/     | sweep records written by tools/sweeps.py                               |
 | doc/      | datasheet, design review and design failures                          |
