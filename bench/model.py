@@ -157,6 +157,7 @@ def main():
     figures = measure_corner(params_folder, out_folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"total_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 

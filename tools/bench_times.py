@@ -7,7 +7,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-CPU = re.compile(r"^ngspice_cpu_s = ([\d.]+)", re.M)
+CPU = re.compile(r"^(?:total_cpu_s|ngspice_cpu_s) = ([\d.]+)", re.M)
 
 
 def run_seconds(folder):
@@ -39,7 +39,7 @@ def main(folder):
         print(f"no bench runs found under {spec}")
         return 1
 
-    # Each ngspice run has one thread, so its span is its CPU time; synth prints its own.
+    # Each ngspice run has one thread, so its span is its CPU time; the command benches print their own.
     print(f"{'bench':<14}{'runs':>8}{'CPU minutes':>14}")
     for bench in sorted(seconds, key=seconds.get, reverse=True):
         print(f"{bench:<14}{runs[bench]:>8}{seconds[bench] / 60:>14.1f}")
