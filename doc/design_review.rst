@@ -46,7 +46,7 @@ change made to the plan and the run that now covers it.
        FB leading and lagging by 2 and 20 ns and at 0.5, 0.99, 1.01 and 2
        times the reference (row ctrl_bench). The model bench prints LOCK's
        rise against the 200 ppm lock time from three starts at every
-       corner: LOCK rises 0.15 to 0.25 us before it (doc/failures.rst),
+       corner: LOCK rises 0.10 to 0.25 us before it (doc/failures.rst),
        so this part of the test is missed and the datasheet states what
        LOCK guarantees.
    * - DR-3

@@ -156,7 +156,7 @@ def spur(spec, label, out, corner="ff_hot"):
     axis.set_ylim(-140, -20)
     axis.set_xlabel("offset from the carrier (MHz)")
     axis.set_ylabel("sideband (dBc)")
-    axis.set_title(f"Phase spectrum in lock, {corner} (model, Hann window)")
+    axis.set_title(f"Phase spectrum in lock, {corner} (model)")
     axis.grid(alpha=0.3)
     save(figure, "spur_spectrum.png", label, out)
 
