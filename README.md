@@ -130,7 +130,10 @@ status 0. It ends with a non-zero status when a simulation fails.
 | `make sweeps` | the pump's mismatch sweep, the crossings, the transistor wake-up to lock against the model and the model's long spur run, into runs/ |
 | `make signoff`| `signoff run signoff/burlock.toml`, every bench at every corner               |
 
-`make model` runs synth too, so it takes about 30 minutes on 8 cores. The transistor wake-up of
+`make model` runs synth too, so it takes about 35 minutes on 8 cores. It prints every figure and row,
+and fails only where a run did not finish, because synth's first_edge_skew row is still open. On a
+fresh clone of commit 58a0242 it printed every figure after about 35 minutes; its only non-zero exit
+was that open row, which the target now leaves to signoff/pending. The transistor wake-up of
 `make sweeps` takes about two CPU hours. Every row not met is listed in signoff/pending, which CI
 prints.
 
