@@ -68,7 +68,6 @@ def run(name, out):
 # ------------------------------------------------------------------
 # The controller RTL inside the loop model, with the hand-written block
 # figures of tests/cases/model_params, from a filter left at either rail.
-MODEL       = ROOT / "build/model/burlock_model.vvp"
 PARAMS      = ROOT / "tests/cases/model_params"
 WAKE_STOP_S = 4e-6
 PERIOD_S    = 50e-9
@@ -77,31 +76,20 @@ ENABLES     = ["en_bias", "en_pump", "en_vco", "en_div"]
 
 def wake_cases(out):
     """Runs each wake-up; returns (failures, cases)."""
-    if not MODEL.is_file():
-        raise SystemExit(f"run.py: {MODEL} is not built (make ctrl)")
-    vdd = float(next(line.split()[1] for line in (PARAMS / "params.txt").read_text().splitlines()
-                     if line.split()[:1] == ["vdd"]))
+    sys.path.insert(0, str(ROOT / "bench"))
+    import model
+    vdd = model.read_params(PARAMS)["vdd"]
     failures = 0
     for start, level in (("ground", 0.0), ("supply", vdd)):
-        trace = out / f"wake_{start}.txt"
-        ran = subprocess.run(["vvp", "-n", str(MODEL), f"+params={PARAMS}", f"+trace={trace}",
-                              f"+stop_s={WAKE_STOP_S:.3e}", f"+start_v={level:.3f}"], capture_output=True, text=True)
-        (out / f"wake_{start}.log").write_text(ran.stdout + ran.stderr)
-        if ran.returncode != 0 or "$finish called" not in ran.stdout:
-            raise SystemExit(f"run.py: the loop model failed from the {start} rail")
-        problem = wake_problem(read_events(Path(f"{trace}.events")))
+        try:
+            run = model.run_model(PARAMS, out, f"wake_{start}", stop_s=WAKE_STOP_S, start_v=level)
+        except model.MeasureError as error:
+            raise SystemExit(f"run.py: the loop model failed from the {start} rail: {error}") from None
+        problem = wake_problem(run["events"])
         if problem:
             failures += 1
             print(f"failed: wake-up from the {start} rail: {problem}")
     return failures, 2
-
-
-def read_events(path):
-    events = {}
-    for line in path.read_text().splitlines()[1:]:
-        time, signal, value = line.split()
-        events.setdefault(signal, []).append((float(time), int(value)))
-    return events
 
 
 def wake_problem(events):
@@ -109,7 +97,7 @@ def wake_problem(events):
     and LOCK rises once and stays high."""
     rises = []
     for signal in ENABLES + ["lock"]:
-        changes = [change for change in events.get(signal, []) if change[0] > 0]
+        changes = [(time, value) for time, name, value in events if name == signal and time > 0]
         highs = [time for time, value in changes if value == 1]
         if len(highs) != 1 or changes[-1][1] != 1:
             return f"{signal} rose {len(highs)} times and ended at {changes[-1][1] if changes else 'none'}"
