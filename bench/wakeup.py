@@ -10,38 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
+import fit  # noqa: E402
 import synth  # noqa: E402
-from measure import ngspice  # noqa: E402
-from measure.waveform import MeasureError, column, crossings, error_ppm, mean_frequency, read_table  # noqa: E402
+from measure.waveform import MeasureError, column, crossings, error_ppm, mean_frequency  # noqa: E402
 
 STOP_S     = 3.2e-6
 LOCK_PPM   = 200
 MINUTES    = 360
 SAVED      = ["v(xdut.divclk)", "v(xdut.ref_pfd)", "v(xdut.start)", "v(xdut.vctrl)", "v(xdut.vtune)", "v(lock)",
               "v(enable)"]
-
-
-# ------------------------------------------------------------------
-# Hold level
-# ------------------------------------------------------------------
-def hold_level(environment):
-    """VCTRL and VTUNE held by the loop filter's power-down divider, from its operating point."""
-    folder, vdd = environment["dir"], environment["vdd"]
-    deck = folder / "hold.sp"
-    deck.write_text(synth.deck_head("loop filter held in power-down", environment) + f"""\
-vdd    VDD 0 {vdd}
-venable ENABLE 0 0
-xlf    VCTRL VTUNE ENABLE VDD 0 loop_filter
-.control
-op
-let hold = v(vctrl)
-let hold_vtune = v(vtune)
-print hold hold_vtune
-.endc
-.end
-""")
-    log = ngspice.run(deck, 5)
-    return ngspice.printed(log, "hold")
 
 
 # ------------------------------------------------------------------
@@ -76,7 +53,7 @@ def lock_time(rows, enable_s):
 def main():
     found = synth.environment()
     vdd = found["vdd"]
-    hold = hold_level(found)
+    hold = fit.hold_level(found, found["dir"])[0]
     print(f"hold_v = {hold:.6f}")
     data = synth.closed_loop(found, hold, stop=STOP_S, saved=SAVED, name="wakeup", minutes=MINUTES)
     rows = edge_table(data, vdd)
