@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------
-# model.py  --  loop model runs: lock time, LOCK and spur
+# model.py  --  loop model runs: margin, lock time, LOCK and spur
 # ------------------------------------------------------------------
 import argparse
 import resource
@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from measure import loop  # noqa: E402
+from measure import loop, margin  # noqa: E402
 from measure.waveform import MeasureError  # noqa: E402
 
 MODEL       = ROOT / "build/model/burlock_model.vvp"
@@ -102,6 +102,18 @@ def worst(figures, base, unit):
     return max(found)
 
 
+def loop_figures(params_folder, params):
+    """Crossover and phase margin of the fitted loop, continuous and sampled."""
+    folder = Path(params_folder)
+    values = margin.loop_values(params, margin.read_rows(folder / "vco_table.txt", 2),
+                                margin.read_rows(folder / "pump_table.txt", 3))
+    crossover, phase = margin.continuous_margin(values)
+    sampled_crossover, sampled_phase = margin.sampled_margin(values)
+    return {"loop_icp_ua": values["icp_a"] * 1e6, "loop_kvco_ghz_per_v": values["kvco_hz_per_v"] / 1e9,
+            "crossover_mhz": crossover / 1e6, "phase_margin_deg": phase,
+            "sampled_crossover_mhz": sampled_crossover / 1e6, "sampled_phase_margin_deg": sampled_phase}
+
+
 def measure_corner(params_folder, out_folder):
     params = read_params(params_folder)
     try:
@@ -109,7 +121,7 @@ def measure_corner(params_folder, out_folder):
     except KeyError as missing:
         raise MeasureError(f"params.txt has no {missing}") from None
     record_to = RECORD_S + loop.SPUR_CYCLES / ref_hz + RECORD_STEP / 2
-    figures, cpu = {}, 0.0
+    figures, cpu = loop_figures(params_folder, params), 0.0
 
     for start, level in STARTS.items():
         level = vdd if level == "vdd" else level
@@ -122,6 +134,7 @@ def measure_corner(params_folder, out_folder):
             base, unit = key.rsplit("_", 1)
             figures[f"{base}_{start}_{unit}"] = value
         if start == "hold":
+            figures["wake_overshoot_ppm"] = margin.overshoot_ppm(run["trace"], target_hz)
             record = run["record"]
             figures["spur_dbc"] = loop.spur_dbc(record["time_s"], record["phase_cycles"], ref_hz)
             figures["pulse_20mhz_na"] = loop.current_component_a(record["time_s"], record["charge_cos_c"],
