@@ -19,28 +19,87 @@ iref    PREF 0 10u
 xpdiode PREF PREF VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 xpout   IBIAS PREF VDD VDD sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
+* The detector is held in reset through the operating point and leaves it
+* before the first REF edge, so every sample starts without a one-sided pulse.
+venpfd  ENSRC 0 pwl(0 0 2n 0 2.2n {vdd})
+xenbuf  ENSRC 0 0 VDD VDD PFD_EN sky130_fd_sc_hd__buf_2
+
 * detector, pump and filter
 xbias   IBIAS VDD VDD ICP IBUF VDD 0 bias
-xpfd    REF FB VDD UP UPB DN DNB VDD 0 pfd
-xwin    UP DN VDD IN_WINDOW VDD 0 lock_window
+xpfd    REF FB PFD_EN UP UPB DN DNB VDD 0 pfd
+xwin    UP DN PFD_EN IN_WINDOW VDD 0 lock_window
 xpump   UP UPB DN DNB PUMP_OUT VDD ICP IBUF VDD 0 pump
 vcharge PUMP_OUT VCTRL 0
 xlf     VCTRL VTUNE VDD VDD 0 loop_filter
 cwin    IN_WINDOW 0 5f
 
-.ic v(vctrl)={level} v(xlf.zero)={level} v(vtune)={level}
-.save i(vcharge) v(xpump.xcore.source_out) v(xpump.xcore.sink_out)
-.tran 5p 105n 0 20p
+* time steps
+* A breakpoint every 10 ps from 0.2 ns before to 3 ns after the measured
+* REF edge holds the step fine while the pump charge flows. A 20 ps
+* maximum step everywhere moved the offset by several ps, and the rest of
+* the cycle is slow enough for 100 ps.
+vtick   TICK 0 pwl(0 0 54.80n 0 54.81n 0 54.82n 0 54.83n 0 54.84n 0 54.85n 0 54.86n 0 54.87n 0
++ 54.88n 0 54.89n 0 54.90n 0 54.91n 0 54.92n 0 54.93n 0 54.94n 0 54.95n 0
++ 54.96n 0 54.97n 0 54.98n 0 54.99n 0 55.00n 0 55.01n 0 55.02n 0 55.03n 0
++ 55.04n 0 55.05n 0 55.06n 0 55.07n 0 55.08n 0 55.09n 0 55.10n 0 55.11n 0
++ 55.12n 0 55.13n 0 55.14n 0 55.15n 0 55.16n 0 55.17n 0 55.18n 0 55.19n 0
++ 55.20n 0 55.21n 0 55.22n 0 55.23n 0 55.24n 0 55.25n 0 55.26n 0 55.27n 0
++ 55.28n 0 55.29n 0 55.30n 0 55.31n 0 55.32n 0 55.33n 0 55.34n 0 55.35n 0
++ 55.36n 0 55.37n 0 55.38n 0 55.39n 0 55.40n 0 55.41n 0 55.42n 0 55.43n 0
++ 55.44n 0 55.45n 0 55.46n 0 55.47n 0 55.48n 0 55.49n 0 55.50n 0 55.51n 0
++ 55.52n 0 55.53n 0 55.54n 0 55.55n 0 55.56n 0 55.57n 0 55.58n 0 55.59n 0
++ 55.60n 0 55.61n 0 55.62n 0 55.63n 0 55.64n 0 55.65n 0 55.66n 0 55.67n 0
++ 55.68n 0 55.69n 0 55.70n 0 55.71n 0 55.72n 0 55.73n 0 55.74n 0 55.75n 0
++ 55.76n 0 55.77n 0 55.78n 0 55.79n 0 55.80n 0 55.81n 0 55.82n 0 55.83n 0
++ 55.84n 0 55.85n 0 55.86n 0 55.87n 0 55.88n 0 55.89n 0 55.90n 0 55.91n 0
++ 55.92n 0 55.93n 0 55.94n 0 55.95n 0 55.96n 0 55.97n 0 55.98n 0 55.99n 0
++ 56.00n 0 56.01n 0 56.02n 0 56.03n 0 56.04n 0 56.05n 0 56.06n 0 56.07n 0
++ 56.08n 0 56.09n 0 56.10n 0 56.11n 0 56.12n 0 56.13n 0 56.14n 0 56.15n 0
++ 56.16n 0 56.17n 0 56.18n 0 56.19n 0 56.20n 0 56.21n 0 56.22n 0 56.23n 0
++ 56.24n 0 56.25n 0 56.26n 0 56.27n 0 56.28n 0 56.29n 0 56.30n 0 56.31n 0
++ 56.32n 0 56.33n 0 56.34n 0 56.35n 0 56.36n 0 56.37n 0 56.38n 0 56.39n 0
++ 56.40n 0 56.41n 0 56.42n 0 56.43n 0 56.44n 0 56.45n 0 56.46n 0 56.47n 0
++ 56.48n 0 56.49n 0 56.50n 0 56.51n 0 56.52n 0 56.53n 0 56.54n 0 56.55n 0
++ 56.56n 0 56.57n 0 56.58n 0 56.59n 0 56.60n 0 56.61n 0 56.62n 0 56.63n 0
++ 56.64n 0 56.65n 0 56.66n 0 56.67n 0 56.68n 0 56.69n 0 56.70n 0 56.71n 0
++ 56.72n 0 56.73n 0 56.74n 0 56.75n 0 56.76n 0 56.77n 0 56.78n 0 56.79n 0
++ 56.80n 0 56.81n 0 56.82n 0 56.83n 0 56.84n 0 56.85n 0 56.86n 0 56.87n 0
++ 56.88n 0 56.89n 0 56.90n 0 56.91n 0 56.92n 0 56.93n 0 56.94n 0 56.95n 0
++ 56.96n 0 56.97n 0 56.98n 0 56.99n 0 57.00n 0 57.01n 0 57.02n 0 57.03n 0
++ 57.04n 0 57.05n 0 57.06n 0 57.07n 0 57.08n 0 57.09n 0 57.10n 0 57.11n 0
++ 57.12n 0 57.13n 0 57.14n 0 57.15n 0 57.16n 0 57.17n 0 57.18n 0 57.19n 0
++ 57.20n 0 57.21n 0 57.22n 0 57.23n 0 57.24n 0 57.25n 0 57.26n 0 57.27n 0
++ 57.28n 0 57.29n 0 57.30n 0 57.31n 0 57.32n 0 57.33n 0 57.34n 0 57.35n 0
++ 57.36n 0 57.37n 0 57.38n 0 57.39n 0 57.40n 0 57.41n 0 57.42n 0 57.43n 0
++ 57.44n 0 57.45n 0 57.46n 0 57.47n 0 57.48n 0 57.49n 0 57.50n 0 57.51n 0
++ 57.52n 0 57.53n 0 57.54n 0 57.55n 0 57.56n 0 57.57n 0 57.58n 0 57.59n 0
++ 57.60n 0 57.61n 0 57.62n 0 57.63n 0 57.64n 0 57.65n 0 57.66n 0 57.67n 0
++ 57.68n 0 57.69n 0 57.70n 0 57.71n 0 57.72n 0 57.73n 0 57.74n 0 57.75n 0
++ 57.76n 0 57.77n 0 57.78n 0 57.79n 0 57.80n 0 57.81n 0 57.82n 0 57.83n 0
++ 57.84n 0 57.85n 0 57.86n 0 57.87n 0 57.88n 0 57.89n 0 57.90n 0 57.91n 0
++ 57.92n 0 57.93n 0 57.94n 0 57.95n 0 57.96n 0 57.97n 0 57.98n 0 57.99n 0
++ 58.00n 0)
+rtick   TICK 0 1k
 
-* Charge of the second cycle, and the swing of the steering common nodes
-* through its pulse, at two skews and two control voltages
+.ic v(vctrl)={level} v(xlf.zero)={level} v(vtune)={level}
+.save i(vcharge) v(vctrl) v(xpump.vdummy) v(xpump.xcore.source_out) v(xpump.xcore.sink_out)
+.tran 5p 105n 0 100p
+
+* Charge of the second cycle, the first one settled, with the moves of VCTRL
+* and of VDUMMY against it across that cycle and the swing of the steering
+* common nodes through its pulse, at two skews and two control voltages
 .control
 alterparam level = 0.5
 alterparam skew = -30p
 reset
 run
 meas tran q_low_early integ i(vcharge) from=53n to=103n
-print q_low_early
+let offset = v(xpump.vdummy) - v(vctrl)
+meas tran vctrl_start_low_early find v(vctrl) at=53n
+meas tran vctrl_end_low_early   find v(vctrl) at=103n
+meas tran dummy_start_low_early find offset at=53n
+meas tran dummy_end_low_early   find offset at=103n
+print q_low_early vctrl_start_low_early vctrl_end_low_early dummy_start_low_early dummy_end_low_early
 meas tran source_before_low_early find v(xpump.xcore.source_out) at=55n
 meas tran source_high_low_early   max  v(xpump.xcore.source_out) from=55n to=57n
 meas tran source_low_low_early    min  v(xpump.xcore.source_out) from=55n to=57n
@@ -55,7 +114,12 @@ alterparam skew = 30p
 reset
 run
 meas tran q_low_late integ i(vcharge) from=53n to=103n
-print q_low_late
+let offset = v(xpump.vdummy) - v(vctrl)
+meas tran vctrl_start_low_late find v(vctrl) at=53n
+meas tran vctrl_end_low_late   find v(vctrl) at=103n
+meas tran dummy_start_low_late find offset at=53n
+meas tran dummy_end_low_late   find offset at=103n
+print q_low_late vctrl_start_low_late vctrl_end_low_late dummy_start_low_late dummy_end_low_late
 meas tran source_before_low_late find v(xpump.xcore.source_out) at=55n
 meas tran source_high_low_late   max  v(xpump.xcore.source_out) from=55n to=57n
 meas tran source_low_low_late    min  v(xpump.xcore.source_out) from=55n to=57n
@@ -70,7 +134,12 @@ alterparam skew = -30p
 reset
 run
 meas tran q_high_early integ i(vcharge) from=53n to=103n
-print q_high_early
+let offset = v(xpump.vdummy) - v(vctrl)
+meas tran vctrl_start_high_early find v(vctrl) at=53n
+meas tran vctrl_end_high_early   find v(vctrl) at=103n
+meas tran dummy_start_high_early find offset at=53n
+meas tran dummy_end_high_early   find offset at=103n
+print q_high_early vctrl_start_high_early vctrl_end_high_early dummy_start_high_early dummy_end_high_early
 meas tran source_before_high_early find v(xpump.xcore.source_out) at=55n
 meas tran source_high_high_early   max  v(xpump.xcore.source_out) from=55n to=57n
 meas tran source_low_high_early    min  v(xpump.xcore.source_out) from=55n to=57n
@@ -85,7 +154,12 @@ alterparam skew = 30p
 reset
 run
 meas tran q_high_late integ i(vcharge) from=53n to=103n
-print q_high_late
+let offset = v(xpump.vdummy) - v(vctrl)
+meas tran vctrl_start_high_late find v(vctrl) at=53n
+meas tran vctrl_end_high_late   find v(vctrl) at=103n
+meas tran dummy_start_high_late find offset at=53n
+meas tran dummy_end_high_late   find offset at=103n
+print q_high_late vctrl_start_high_late vctrl_end_high_late dummy_start_high_late dummy_end_high_late
 meas tran source_before_high_late find v(xpump.xcore.source_out) at=55n
 meas tran source_high_high_late   max  v(xpump.xcore.source_out) from=55n to=57n
 meas tran source_low_high_late    min  v(xpump.xcore.source_out) from=55n to=57n

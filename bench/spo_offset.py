@@ -38,6 +38,12 @@ def common_excursion_mv(text):
     return worst_magnitude(swings) * 1e3
 
 
+def settling_mv(text, node):
+    """Largest move of a node across the measured cycle over the four runs, in mV."""
+    moves = [printed(text, f"{node}_end_{run}") - printed(text, f"{node}_start_{run}") for run in RUNS]
+    return worst_magnitude(moves) * 1e3
+
+
 def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     if not log.is_file():
@@ -45,6 +51,8 @@ def main():
     text = log.read_text(errors="replace")
     print(f"offset_ps = {offset_ps(text):.3f}")
     print(f"common_excursion_mv = {common_excursion_mv(text):.1f}")
+    print(f"vctrl_move_mv = {settling_mv(text, 'vctrl'):.4f}")
+    print(f"dummy_move_mv = {settling_mv(text, 'dummy'):.4f}")
     return 0
 
 

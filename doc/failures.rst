@@ -702,3 +702,39 @@ kept in the order in which they were met.
        read in window, so no window that meets them gives 200 ppm. The
        count of 8 cycles is the specification's. The datasheet states
        the frequency error that LOCK guarantees.
+   * - spo bench
+     - phase_offset read 49.2 ps at ss_cold sample 7 (CI run of
+       commit bea1587). Rerun on commit 9522963 with the PFD held in
+       reset through the operating point, the same 20 samples read
+       30.7 ps at ss_cold (sample 7), 27.6 ps at tt and 27.5 ps at ff_hot
+       (`signoff sim signoff/burlock.toml spo --corner C`, extracted
+       core, other blocks schematic). The three attempts recorded against
+       the row before chased mostly the bench.
+     - Two faults of the bench. The PFD left the operating point in a
+       state that depended on the sample, so the first cycle could carry
+       a one-sided pulse of several ns that left the measured second
+       cycle unsettled. The 20 ps
+       maximum step was too coarse for a 200 ps pulse. At ss_cold samples
+       1 to 6, the zero-charge skew of one settled cycle read 0.4 to
+       8 ps away from a run at a 2.5 ps maximum step, and the error
+       changed from cycle to cycle by up to 3 ps, which had looked like
+       slow settling. At 5 ps the settled second and third cycles agreed
+       within 0.1 ps and came within 0.4 ps of the 2.5 ps run.
+     - The PFD is held in reset until 2 ns, before the first REF edge.
+       The second cycle is measured, with a breakpoint every 10 ps from
+       0.2 ns before to 3 ns after its REF edge and a 100 ps maximum step
+       elsewhere. That came within 0.35 ps of the 2.5 ps run at samples
+       3 and 5, for about a tenth of its CPU time. The bench prints how
+       far VCTRL and VDUMMY minus VCTRL move across the measured cycle,
+       and two project rows bound them.
+   * - cp_core (steering pairs)
+     - With the settled spo bench, steering_excursion read 212.9 mV at
+       ss_cold sample 17 and 164.3 mV at a second sample, against
+       150 mV (VCTRL 1.2 V, FB 30 ps late). A rerun of sample 17 at a
+       2.5 ps maximum step read 211.6 mV, so the dip is the circuit's.
+       The earlier bench had read 140.3 mV worst.
+     - In the lock-state DN pulse of about 250 ps, DN_GATE rose only to
+       1.48 V while DNB_GATE fell to 0.56 V, so at VCTRL 1.2 V neither
+       sink switch carried the full current and SINK_OUT fell from 0.77
+       to 0.56 V.
+     - See the entries below.

@@ -74,3 +74,32 @@ def test_missing_level_fails():
     text = "\n".join(line for line in levels(0.03, 0.02).split("\n") if not line.startswith("sink_before_low_late"))
     with pytest.raises(MeasureError):
         spo_offset.common_excursion_mv(text)
+
+
+def moves(node, shifts):
+    lines = []
+    for run, shift in zip(spo_offset.RUNS, shifts):
+        lines.append(f"{node}_start_{run} = 5.000000e-01")
+        lines.append(f"{node}_end_{run} = {0.5 + shift:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_known_settling():
+    assert spo_offset.settling_mv(moves("vctrl", [2e-4, 1e-4, 3e-4, 1e-4]), "vctrl") == pytest.approx(0.3, abs=1e-6)
+
+
+def test_settling_worst_in_both_orders_and_signs():
+    assert spo_offset.settling_mv(moves("dummy", [1e-4, -8e-4, 2e-4, 0]), "dummy") == pytest.approx(0.8, abs=1e-6)
+    assert spo_offset.settling_mv(moves("dummy", [0, 2e-4, -8e-4, 1e-4]), "dummy") == pytest.approx(0.8, abs=1e-6)
+
+
+def test_settling_reads_its_own_node():
+    text = moves("vctrl", [1e-4] * 4) + moves("dummy", [6e-4] * 4)
+    assert spo_offset.settling_mv(text, "vctrl") == pytest.approx(0.1, abs=1e-6)
+    assert spo_offset.settling_mv(text, "dummy") == pytest.approx(0.6, abs=1e-6)
+
+
+def test_missing_settling_value_fails():
+    text = "\n".join(line for line in moves("vctrl", [1e-4] * 4).split("\n") if "end_high_late" not in line)
+    with pytest.raises(MeasureError):
+        spo_offset.settling_mv(text, "vctrl")
