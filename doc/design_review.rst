@@ -286,3 +286,94 @@ their cover are given below.
      - ctrl_bench's cases of REF stopping low and high after lock (row
        ctrl_bench), and the model bench's REF-stop run, which prints
        lock_drop_ns and the FB edges before LOCK falls at every corner.
+
+2 Findings against the built design
+===================================
+
+The built specification and the work planned on it were read again in the
+same way. The table below gives each finding and the run that covers it.
+Findings whose work has not been done yet are marked 'not yet covered'.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - spo measured a cycle that the bench had not settled. The PFD left
+       the operating point in a state that depended on the sample, and
+       phase_offset read 49.2 ps at ss_cold sample 7.
+     - high
+     - The PFD is held in reset until before the first REF edge, the
+       second cycle is measured with a breakpoint every 10 ps through its
+       pulse, and the moves of VCTRL and of VDUMMY minus VCTRL across the
+       measured cycle are printed and bounded.
+     - spo with 20 samples at every corner (rows phase_offset,
+       steering_excursion, offset_vctrl_settled and
+       offset_dummy_settled); the offset split of sweeps/offset.toml.
+   * - CR-2
+     - The CI run of commit bea1587 took 214.4 CPU minutes of benches,
+       past two hours on a 2-core machine.
+     - high
+     - Benches of CI held to 150 CPU minutes, split by bench.
+     - not yet covered (row synth_cpu in signoff/pending).
+   * - CR-3
+     - The bench scripts import one another in a circle.
+     - low
+     - One shared module for environment, constants and decks.
+     - not yet covered.
+   * - CR-4
+     - The power-down current had 4 % to spare and no split by block.
+     - medium
+     - The powerdown bench prints each block's share.
+     - powerdown (row power_down, and the split as figures).
+   * - CR-5
+     - The loop's own stability was not shown at its corners. With the
+       sampling of the PFD the margin at ff_hot was estimated at 44.2 deg.
+     - medium
+     - The model bench prints crossover and phase margin, continuous and
+       sampled, and the overshoot of its wake-up from the hold level.
+     - model at every corner (project row loop_margin, sampled margin at
+       least 45 deg).
+   * - CR-6
+     - The model's VCTRL dips up to 5 mV below the transistors' in the
+       first 200 ns after the divider starts.
+     - medium
+     - Find the cause and model or state it.
+     - not yet covered.
+   * - CR-7
+     - LOCK cannot promise 200 ppm in this loop, whatever its window.
+     - checked
+     - No change. The datasheet states what LOCK guarantees, and the
+       window rows stay.
+     - Checked by the arithmetic of the finding. No run was added.
+   * - WR-1
+     - The CI budget could not be met by synth alone.
+     - high
+     - The 150 CPU minutes are split by bench, drawn blocks included.
+     - not yet covered (spo is held to its 25 minutes by the settled
+       bench of CR-1).
+   * - WR-2
+     - A continuous-time margin row passes where the sampled loop misses.
+     - medium
+     - The row judges the sampled margin.
+     - model (project row loop_margin on sampled_phase_margin_deg).
+   * - WR-3
+     - The VCO and divider benches sink IVCO from an ideal source.
+     - high
+     - Feed IVCO from the bias block and the outside PMOS reference.
+     - not yet covered.
+   * - WR-4
+     - No work reruns the crossings.
+     - medium
+     - Each work that changes a block ends with the crossings rerun.
+     - make sweeps, recorded in runs/crossings.md.
+   * - WR-5
+     - A faster setting held against the reference at tt alone.
+     - medium
+     - Each kept setting is held at all three corners.
+     - not yet covered.

@@ -107,3 +107,46 @@ def test_wake_table_interpolates_the_model():
     assert [cells(line) for line in lines[2:]] == [["100.0", "0.80000", "0.81000", "+10.00", "-100", "+100", "0"],
                                                    ["150.0", "0.81000", "0.81500", "+5.00", "+50", "+150", "1"]]
     assert abs(worst - 0.01) < 1e-12
+
+
+def split_log(offset_low, offset_high):
+    lines = []
+    for level, offset in (("low", offset_low), ("high", offset_high)):
+        for name in sweeps.OFFSET_PARTS:
+            value = offset if name == "offset" else offset / 2 if name == "timing" else 1.0
+            lines.append(f"{name}_{level}_ps = {value:.6e}")
+        lines += [f"dummy_{level}_mv = 2.5", f"mismatch_{level}_pct = -1.25"]
+    return "\n".join(lines) + "\n"
+
+
+def split_folder(tmp_path, logs):
+    for index, text in enumerate(logs, start=1):
+        run = tmp_path / "spec" / "spo_split" / f"tt_sample_{index}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+    return tmp_path
+
+
+def test_offset_split_worst_first(tmp_path):
+    folder = split_folder(tmp_path, [split_log(5, -31), split_log(12, 3), split_log(-20, 8)])
+    lines = sweeps.offset_table("tt", sweeps.split_samples(folder))
+    assert [cells(line)[:4] for line in lines] == [["tt", "1", "1.2", "-31.0"], ["tt", "3", "0.5", "-20.0"],
+                                                   ["tt", "2", "0.5", "12.0"]]
+    assert cells(lines[0])[4] == "-15.5"
+    assert cells(lines[0])[-2:] == ["-1.25", "2.50"]
+
+
+def test_offset_split_missing_part_fails(tmp_path):
+    text = "\n".join(line for line in split_log(5, 6).split("\n") if not line.startswith("driver_high"))
+    with pytest.raises(sweeps.SweepError):
+        sweeps.split_samples(split_folder(tmp_path, [text]))
+
+
+def test_offset_split_garbled_part_fails(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.split_samples(split_folder(tmp_path, [split_log(5, 6).replace("rest_low_ps = ", "rest_low_ps = x")]))
+
+
+def test_offset_split_no_runs_fails(tmp_path):
+    with pytest.raises(sweeps.SweepError):
+        sweeps.split_samples(tmp_path)

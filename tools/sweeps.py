@@ -35,13 +35,17 @@ CROSSINGS = [
     ("ff_rchigh",   "sweeps/crossings.toml", CROSSING_BENCHES, ["--samples", "0", "--corner", "ff_rchigh"]),
 ]
 MODEL_CORNERS = ["tt", "ss_cold", "ff_hot"]
+OFFSET = [(f"offset_split_{corner}", "sweeps/offset.toml", ["spo_split"], ["--samples", "20", "--corner", corner])
+          for corner in ("tt", "ss_cold", "ff_hot")]
+OFFSET_PARTS = ["offset", "timing", "detector", "driver", "charge", "rest"]
+OFFSET_WORST = 3
 MODEL = [("wakeup_tt", "sweeps/wakeup.toml", ["wakeup"], ["--corner", "tt"]),
          ("model_corners", "signoff/burlock.toml", ["model"], ["--corner", ",".join(MODEL_CORNERS)])]
 WAKE_EDGES = "spec/wakeup/tt/edges.csv"
 WAKE_LOG = "spec/wakeup/tt/command.log"
 SPUR_START_S = 4e-6
 SPUR_CYCLES = 256
-PARTS = ["mismatch", "crossings", "model"]
+PARTS = ["mismatch", "crossings", "model", "offset"]
 
 
 LABEL_NOTE = ("The pump core is simulated extracted in every bench through its layout key, and signoff labels a "
@@ -206,6 +210,38 @@ def crossing_table(cases, rows_of):
     return lines
 
 
+def split_samples(folder):
+    """The parts of the offset that each sample of spo_split printed, by sample and control voltage."""
+    runs = sorted((path for path in (folder / "spec" / "spo_split").glob("*_sample_*") if path.is_dir()),
+                  key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not runs:
+        raise SweepError(f"{folder}: no sample of spo_split")
+    samples = []
+    for path in runs:
+        text = (path / "run.log").read_text(errors="replace") if (path / "run.log").is_file() else ""
+        for level in ("low", "high"):
+            parts = {}
+            for name in OFFSET_PARTS + ["dummy", "mismatch"]:
+                unit = {"dummy": "mv", "mismatch": "pct"}.get(name, "ps")
+                found = re.findall(rf"^{name}_{level}_{unit}\s*=\s*(\S+)\s*$", text, re.M)
+                if not found:
+                    raise SweepError(f"{path}: no {name}_{level}_{unit} printed")
+                parts[name] = number(found[-1], path)
+            samples.append((path.name.rsplit("_", 1)[1], level, parts))
+    return samples
+
+
+def offset_table(corner, samples):
+    """The samples of largest offset at one corner, with the parts of each."""
+    worst = sorted(samples, key=lambda entry: abs(entry[2]["offset"]), reverse=True)[:OFFSET_WORST]
+    lines = []
+    for sample, level, parts in worst:
+        vctrl = "0.5" if level == "low" else "1.2"
+        lines.append(f"| {corner} | {sample} | {vctrl} | " + " | ".join(f"{parts[name]:.1f}" for name in OFFSET_PARTS)
+                     + f" | {parts['mismatch']:.2f} | {parts['dummy']:.2f} |")
+    return lines
+
+
 def wake_edges(folder):
     """Time, VCTRL and frequency error at every REF edge of the transistor wake-up, and its hold level."""
     path, log = folder / WAKE_EDGES, folder / WAKE_LOG
@@ -323,11 +359,33 @@ def record(which):
                      ["Each block's shortest bench at the crossings of the supply, temperature and process ranges, "
                       "without mismatch. ss_rclow and ff_rchigh are the corners of sweeps/crossings.toml. "
                       + LABEL_NOTE, ""])
+    if "offset" in which:
+        write_record(ROOT / "runs" / "offset.md", "Static phase offset split into its parts",
+                     [ran(n) for n, c, b, o in OFFSET], offset_record(),
+                     ["The three samples of largest offset at each corner, from bench/spo_split.sp, which measures "
+                      "the settled second cycle as spo does and draws the same mismatch for a sample. Timing is the "
+                      "DN switch gate's pulse width less the UP switch gate's at half supply with no input skew, "
+                      "split into the PFD's own part (DNB low less UP high) and the drivers'. Pump charge is the "
+                      "current mismatch of the paths steered alone, with VCTRL held, times the mean gate width, "
+                      "with its sign. Rest is what is left: switching charge and the buffer's offset, whose "
+                      "VDUMMY - VCTRL before the pulse is given. " + LABEL_NOTE, ""])
     if "model" in which:
         write_record(ROOT / "runs" / "model.md", "Model against the transistors, and the long spur run",
                      [ran(n) for n, c, b, o in MODEL], model_record(),
                      ["The transistor run is the whole macro with the pump core extracted and the other blocks as "
                       "schematics. " + LABEL_NOTE, ""])
+
+
+def offset_record():
+    lines = ["| Corner | Sample | VCTRL (V) | Offset (ps) | Timing (ps) | Detector (ps) | Drivers (ps) | Pump charge (ps) "
+             "| Rest (ps) | Current mismatch (%) | VDUMMY - VCTRL (mV) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, config, benches, options in OFFSET:
+        corner = options[options.index("--corner") + 1]
+        try:
+            lines += offset_table(corner, split_samples(OUT / name))
+        except SweepError as error:
+            lines.append(f"| {corner} | not measured, {error} | | | | | | | | | |")
+    return lines
 
 
 def main():
@@ -340,7 +398,7 @@ def main():
     missing = []
     if not args.record_only:
         cases = ((MISMATCH if "mismatch" in args.part else []) + (CROSSINGS if "crossings" in args.part else [])
-                 + (MODEL if "model" in args.part else []))
+                 + (MODEL if "model" in args.part else []) + (OFFSET if "offset" in args.part else []))
         if args.case:
             cases = [case for case in cases if case[0] in args.case]
             if not cases:
