@@ -124,6 +124,34 @@ bea1587). At ff_hot this is above the 2.8 GHz/V for which the loop and its
 spur budget were designed, so the loop is wider and less damped there than
 planned. The model's spur at ff_hot is still -64.6 dBc (section 8).
 
+The model bench computes the loop's crossover and phase margin at each
+corner from its own fitted pump current, filter values and VCO gain, both
+for the continuous loop and for the sampled loop, whose gain is summed over
+the reference's images as in Hanumolu and others, Analysis of charge-pump
+phase-locked loops, IEEE Transactions on Circuits and Systems I, 2004. The
+figures below come from the model bench at each corner
+(`signoff sim signoff/burlock.toml model --corner C` at commit 2b9314e,
+model fitted to the schematic blocks with the extracted core). The project
+row loop_margin holds the sampled margin to 45 deg.
+
+==================================== ========= ========= =========
+Figure                               tt        ss_cold   ff_hot
+==================================== ========= ========= =========
+Pump current, single-sided (uA)      176.3     173.9     180.3
+Kvco at 2.4 GHz (GHz/V)              2.02      1.51      3.59
+Crossover, continuous (MHz)          1.74      1.42      2.70
+Phase margin, continuous (deg)       53.8      53.7      52.4
+Crossover, sampled (MHz)             1.78      1.44      2.87
+Phase margin, sampled (deg)          51.7      52.6      46.9
+==================================== ========= ========= =========
+
+At ff_hot the fitted filter values are 11 to 12 % below nominal, which moves
+the third pole up and keeps the sampled margin at 46.9 deg, against 44.2 deg
+with the nominal values. Kvco is the chord of the fitted VCO table through
+2.4 GHz, which the model itself uses. The local slope there is 3.92 GHz/V,
+and with it the sampled margin at ff_hot would read 45.4 deg, so the margin
+to the row is small at that corner.
+
 6 Wake-up and power-down
 ========================
 
@@ -163,6 +191,39 @@ with the extracted core and the controller as the kit cells of its flow's
 synthesis, clean-clone CI run of commit bea1587). The hold divider holds
 VCTRL at 0.817 V at tt (model bench fit).
 
+The powerdown bench also meters each block's supply on its own. Its split
+at ff_hot with the filter left at 0 V, the worst level, is given below
+against the budget of the plan (`signoff sim signoff/burlock.toml powerdown
+--corner ff_hot` at commit 8f8e32b, schematic with the extracted core). The
+hold divider's share is mostly the charge that it puts back into the filter
+during the measurement, so it falls to 0.94 uA with the filter at 0.3 VDD.
+
+=============================== ============= ================
+Block                           Current (uA)  Budget (uA)
+=============================== ============= ================
+Loop filter hold divider        2.974         0.5
+cp_buffer                       0.590
+vco_buffer                      0.457
+cp_core                         0.282
+vco                             0.177
+pfd                             0.163
+prescaler                       0.137
+Analog leakage, sum of above    1.806         1.5
+ref_gate                        0.001         0.5
+Controller gates                0.003
+div15, lock_window              0.002
+Kit cells, sum of above         0.006         1.5
+bias and IBIAS pin              0.0001        0.1
+Total                           4.786         4.1
+=============================== ============= ================
+
+At ss_cold with 70 C the same bench read 4.369 uA with the filter at 0 V,
+of which lock_window drew 1.468 uA and ref_gate 0.979 uA, while at ff_hot
+the two draw about a nanoampere, with their inputs at the rails. The
+current is drawn by the dlygate4sd3_1 cells, whose pfet_01v8_hvt of W
+0.42 um conducts while off in the kit's ss model (0.50 uA at 70 C), so these
+two blocks hold the margin of the power-down row at that crossing.
+
 7 Results
 =========
 
@@ -183,6 +244,38 @@ Filter move to first edge (mV)   -0.081    -0.228    +0.028
 VCTRL at lock (V)                0.835     0.818     0.802
 Model against transistors (mV)   2.96      2.60      5.18
 ================================ ========= ========= =========
+
+The static phase offset is the input skew at which the pump delivers no net
+charge in a cycle. The spo bench holds the PFD in reset through the
+operating point and releases it before the first REF edge, measures the
+second cycle at FB skews of -30 and +30 ps, and interpolates. A breakpoint
+every 10 ps through the measured pulse keeps the step fine where the charge
+flows. The bench prints how far VCTRL and VDUMMY minus VCTRL move across the
+measured cycle, and two project rows hold each to 1 mV. With 20 samples at
+each corner it gave the figures below (`signoff sim signoff/burlock.toml
+spo --corner C` at commit d9a2cb7, PFD schematic, extracted core), and the
+200-sample sweep of runs/mismatch.md the worst of 200.
+
+=================================== ========= ========= =========
+Figure                              tt        ss_cold   ff_hot
+=================================== ========= ========= =========
+Offset, worst of 20 (ps)            27.6      30.7      27.5
+Offset, worst of 200 (ps)           32.5      49.3      32.6
+Offset, sigma of 200 (ps)           6.7       8.3       6.0
+VCTRL move, worst of 20 (mV)        0.24      0.30      0.24
+VDUMMY - VCTRL move, worst (mV)     0.02      0.18      0.01
+Steering excursion, worst (mV)      94.9      212.9     80.8
+=================================== ========= ========= =========
+
+One of the 200 samples at ss_cold misses the specification's 40 ps. The
+offset is set mostly by timing. At ss_cold the pulse width of the DN
+switch's gate less that of the UP switch's gate has a sigma of 23 ps over 20
+samples, about equally from the PFD and the drivers, and a part of it is
+returned as switching charge. Current mismatch adds a sigma of about 5 ps
+and the buffer's offset less (runs/offset.md, bench spo_split). At
+ss_cold with VCTRL at 1.2 V the short DN pulse does not switch the sink
+pair fully, and its common node dips up to 212.9 mV against the project's
+150 mV, which signoff/pending lists.
 
 The results of the whole sign-off run are in the tables of the README, which
 tools/results.py writes from that run. The rows that the specification
@@ -312,8 +405,10 @@ synth        VCO search for a preset 0.1 % above 2.4 GHz, closed loop  freq_erro
              from ENABLE to 0.5 us after the divider starts, block     first_edge_skew_ns, filter_move_mv,
              fit and model replay                                      vctrl_error_mv
 pump_dc      up and down currents over VCTRL 0.5 to 1.2 V              mismatch_pct
-spo          PFD, pump and filter, two skews at VCTRL 0.5 and 1.2 V    offset_ps, common_excursion_mv
-powerdown    ENABLE low, REF running, filter at five levels            idd_ua
+spo          PFD, pump and filter, two skews at VCTRL 0.5 and 1.2 V,   offset_ps, common_excursion_mv,
+             PFD started in reset, second cycle measured               vctrl_move_mv, dummy_move_mv
+powerdown    ENABLE low, REF running, filter at five levels, each      idd_ua, idd_BLOCK_ua
+             block's share
 buffer_ac    cp_buffer loop gain at VCTRL 0.5, 0.9 and 1.2 V in the    phase_margin_deg
              lock, UP-only and DN-only states
 buffer_step  VDUMMY against VCTRL through 1 ns single-sided pulses     track_mv, settle_ns
@@ -325,7 +420,8 @@ cp_core_dc   the drawn core alone, VDUMMY held (cp_core.toml)         mismatch_p
 pfd          reset pulse and path skew                                 reset_ps, path_skew_ps
 lock_window  FB skews of plus and minus 0.6, 2 and 20 ns               in_window_*
 model        block fit, model wake-ups from the hold level and either  lock_time_us, spur_dbc,
-             rail, spur record, REF stop                               pulse_20mhz_na, lock_drop_ns
+             rail, spur record, REF stop, loop margin from the fit     pulse_20mhz_na, lock_drop_ns,
+                                                                       sampled_phase_margin_deg
 loop_skew    PFD, pump, buffer and filter under 1 ns FB lag, 20        skew_error_pct
              cycles, against the model
 ctrl_bench   controller testbench around the model's window and loop   failures, cases

@@ -329,8 +329,11 @@ Findings whose work has not been done yet are marked 'not yet covered'.
    * - CR-4
      - The power-down current had 4 % to spare and no split by block.
      - medium
-     - The powerdown bench prints each block's share.
-     - powerdown (row power_down, and the split as figures).
+     - The powerdown bench prints each block's share. The current at ss
+       with 70 C that had not been located is drawn by the hvt device of
+       dlygate4sd3_1 in lock_window and ref_gate (doc/failures.rst).
+     - powerdown (row power_down, and the split as figures at every
+       corner); the crossing ss_cold_70C of runs/crossings.md.
    * - CR-5
      - The loop's own stability was not shown at its corners. With the
        sampling of the PFD the margin at ff_hot was estimated at 44.2 deg.
@@ -371,7 +374,8 @@ Findings whose work has not been done yet are marked 'not yet covered'.
      - No work reruns the crossings.
      - medium
      - Each work that changes a block ends with the crossings rerun.
-     - make sweeps, recorded in runs/crossings.md.
+     - make sweeps, recorded in runs/crossings.md at commit 7d9a975, every
+       row met.
    * - WR-5
      - A faster setting held against the reference at tt alone.
      - medium

@@ -704,8 +704,9 @@ kept in the order in which they were met.
        the frequency error that LOCK guarantees.
    * - spo bench
      - phase_offset read 49.2 ps at ss_cold sample 7 (CI run of
-       commit bea1587). Rerun on commit 9522963 with the PFD held in
-       reset through the operating point, the same 20 samples read
+       commit bea1587). Rerun on commit 9522963, whose circuits are those
+       of bea1587, with the PFD held in reset through the operating point
+       and the step below, the same 20 samples read
        30.7 ps at ss_cold (sample 7), 27.6 ps at tt and 27.5 ps at ff_hot
        (`signoff sim signoff/burlock.toml spo --corner C`, extracted
        core, other blocks schematic). The three attempts recorded against
@@ -738,3 +739,51 @@ kept in the order in which they were met.
        sink switch carried the full current and SINK_OUT fell from 0.77
        to 0.56 V.
      - See the entries below.
+   * - powerdown bench
+     - ngspice's .probe reaches only top-level instances, so a block
+       inside the burlock subcircuit could not be metered, and cells
+       redefined inside a wrapper subcircuit saw the outer cells only for
+       the first definition.
+     - A limit of the simulator.
+     - The bench places the twelve blocks of burlock, pump and divider at
+       its own top level with a 0 V meter in each supply, and
+       tests/test_powerdown_netlist.py holds that placement net by net
+       equal to the top level. idd_ua agreed with the old deck to
+       10 digits at ff_hot.
+   * - ref_gate, lock_window (power-down, ss)
+     - At ss_cold with 70 C, lock_window drew 1.468 uA and ref_gate
+       0.979 uA in power-down (filter at 0 V), against about 1 nA each at
+       ff_hot (powerdown split, schematic). This was the part of the
+       crossing's current that had not been located.
+     - Each dlygate4sd3_1 holds a pfet_01v8_hvt of W 0.42 um and
+       L 0.5 um, which the kit's continuous ss model lets conduct while
+       off: 0.15, 0.26 and 0.50 uA at 0, 27 and 70 C (5.5 uA at
+       L 0.45 um), and a few pA at tt and ff. In the same model the cell
+       is faster at ss_cold than at tt (312 against 404 ps), so its ss
+       delays are also doubtful.
+     - Not changed. The power-down row holds at 4.369 uA at that
+       crossing. A delay cell without that device, such as
+       clkdlybuf4s50_1 (the same device at W 0.82 um), avoids it.
+   * - ref_gate, div15, vco (first_edge_skew, attempt 4)
+     - The ring held at its start edge, rebuilt outside the project's
+       tree as in attempt 3, raised power-down at ss_cold with 70 C from
+       4.369 to 5.348 uA. The split located the rise as 0.489 uA in div15
+       and 0.489 uA in ref_gate, exactly the two added dlygate4sd3_1 (the
+       RUN delay and its replica), for the reason above. At ff_hot the
+       operating point also left a latch of the controller's
+       reference-loss synchroniser at mid-rail (62.5 uA), because that
+       synchroniser has no reset while ENABLE is low.
+     - The hvt leakage of dlygate4sd3_1, and a controller latch with no
+       defined state in power-down.
+     - The RUN delay and its replica became clkdlybuf4s50_1, with a fourth
+       dlygate4sd1_1 trim in the replica, and the bench sets the
+       synchroniser to its RUN state by an .ic. Power-down then read
+       4.369 uA at ss_cold with 70 C and 4.788 uA at ff_hot, and synth
+       read first_edge_skew_ns 0.024 (tt), 0.048 (ss_cold) and 0.077
+       (ff_hot), freq_error_ppm 89.5, 223.5 and 55.6, filter_move_mv
+       -0.070, -0.220 and 0.048 (signoff sim synth in that tree,
+       schematic with the extracted core). The attempt meets the three
+       rows, but it needs new nets in the top level, the divider, the
+       synth and fit scripts and the vco and divider benches, and the
+       vco, divider, pfd, lock_window, model and loop_skew benches were
+       not run on it, so it is not in the design yet.

@@ -127,7 +127,7 @@ status 0. It ends with a non-zero status when a simulation fails.
 | `make layout` | draw, then the core's DRC, LVS, extraction and row (`signoff/cp_core.toml`)  |
 | `make model`  | the model bench, the skew comparison and synth at every corner: fit, wake-ups, spur, agreement |
 | `make logic`  | the controller testbench, the reset test and the OpenROAD flow of the controller |
-| `make sweeps` | the pump's mismatch sweep, the crossings, the transistor wake-up to lock against the model and the model's long spur run, into runs/ |
+| `make sweeps` | the pump's mismatch sweep, the crossings, the transistor wake-up to lock against the model, the model's long spur run and the split of the phase offset, into runs/ |
 | `make signoff`| `signoff run signoff/burlock.toml`, every bench at every corner               |
 
 `make model` runs synth too, so it takes about 35 minutes on 8 cores. It prints every figure and row,
@@ -172,6 +172,6 @@ signed off. SIGNOFF OPEN means that every failure is on the pending list.
 | measure/  | waveform, lock-time and spur measurements (Python)                    |
 | tests/    | known-answer tests, test inputs (cases/) and outside files (fixtures/) |
 | signoff/  | sign-off configurations, locked limits and the pending list           |
-| sweeps/   | the sweep-only configurations: crossing corners and the wake-up run    |
+| sweeps/   | the sweep-only configurations: crossing corners, the wake-up run and the offset split |
 | runs/     | sweep records written by tools/sweeps.py                               |
 | doc/      | datasheet, design review and design failures                          |
