@@ -787,3 +787,16 @@ kept in the order in which they were met.
        synth and fit scripts and the vco and divider benches, and the
        vco, divider, pfd, lock_window, model and loop_skew benches were
        not run on it, so it is not in the design yet.
+   * - cp_core, pfd (steering_excursion, attempt 1 of this work)
+     - MNKF, the pull-down of DN_GATE, went from 0.8/0.15 um to
+       1.6/0.3 um and MN8D in the PFD's DNB path from 2.1 to 3.36 um.
+       With 20 samples steering_excursion read 104.6 mV at ss_cold
+       (sample 17), 79.5 mV at tt and 98.3 mV at ff_hot, and phase_offset
+       33.8 ps (ss_cold sample 7), 24.6 ps (tt) and 23.7 ps (ff_hot)
+       (spo, extracted core redrawn with the change).
+     - The waveforms of this attempt were not read, so how the change
+       moves the hand-over is not shown.
+     - Not kept yet. The change meets both rows, but the other rows
+       (pfd, pump_dc, buffer_step, lock_window, the crossings and the
+       200-sample sweep) were not run on it before the CI run, so the
+       design keeps the committed core and the row stays pending.
