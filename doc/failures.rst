@@ -800,3 +800,27 @@ kept in the order in which they were met.
        (pfd, pump_dc, buffer_step, lock_window, the crossings and the
        200-sample sweep) were not run on it before the CI run, so the
        design keeps the committed core and the row stays pending.
+   * - cp_core, pfd (steering_excursion and phase_offset, attempt 2 of
+       this work)
+     - After attempt 1 the offset at ss_cold rose to 33.8 ps. The spread
+       came from the slow turn-off edges of MKU and MSU, from the PFD's
+       set stack MP3 and MP4 and its reset pull-up MP2, and in part from
+       the bench's two input buf_2 cells (sigma 7.2 ps of FB-to-REF skew
+       at ss_cold), which are the bench's and stay.
+     - In attempt 1's case DNB fell 30 ps after DN at ss_cold (pass gate
+       and the MN8D inverter 188 ps from YD against 158 ps for DN's two
+       inverters), so DN_GATE peaked at 1.48 V in the 250 ps pulse, and
+       MKU turned off through the 0.8/0.15 um MNKF in 162 ps with an 8 ps
+       sigma.
+     - pfd: MN8D 3.36/0.15 um, MP3U, MP3D, MP4U and MP4D 6.72/0.15 um,
+       MP2U and MP2D 1.42/0.15 um. cp_core: MNKF 3.2/0.3 um, MPSF
+       6/0.15 um, drawn. With 20 samples steering_excursion read 88.2 mV
+       (ss_cold), 97.0 (tt) and 117.0 (ff_hot), phase_offset 26.8, 22.9
+       and 24.3 ps, cp_mismatch 4.03 %, pfd_reset 163.7 to 241.1 ps over
+       the corners and the two PFD crossings, pfd_skew at most 2.6 ps,
+       core_mismatch 3.48 %, power_down 4.787 uA, lock_time 2.408 us,
+       spur -60.7 dBc and loop_margin 46.9 deg (signoff sim of spo, pfd,
+       pump_dc, buffer_step, lock_window, powerdown, model, loop_skew and
+       signoff run of cp_core.toml, extracted core). synth, vco, divider,
+       buffer_ac, the 200-sample sweep and the whole sign-off were not run
+       on it, so it is not yet in the design and the row stays pending.
