@@ -220,7 +220,8 @@ that now cover them.
      - ctrl_bench's cases with FB at 0.5, 0.99, 1.01 and 2 times the
        reference (row ctrl_bench). The model bench prints LOCK's rise and
        the frequency error at that rise for three starts at every corner,
-       and the datasheet states the worst as what LOCK guarantees.
+       and the datasheet states that LOCK does not assert the 200 ppm
+       lock.
 
 4 Review of the plan for corners, layout, model and logic
 =========================================================
@@ -354,6 +355,12 @@ Findings whose work has not been done yet are marked 'not yet covered'.
      - No change. The datasheet states what LOCK guarantees, and the
        window rows stay.
      - Checked by the arithmetic of the finding. No run was added.
+   * - DS-1
+     - How early LOCK rises depends on ENABLE's phase against REF, so no
+       fixed wait after LOCK bounds the frequency error.
+     - medium
+     - The datasheet drops it: 200 ppm needs the lock time.
+     - not yet covered (no bench sweeps ENABLE's phase).
    * - WR-1
      - The CI budget could not be met by synth alone.
      - high

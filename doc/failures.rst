@@ -701,7 +701,8 @@ kept in the order in which they were met.
        from the worst start, and the window rows need a skew of 0.6 ns to
        read in window, so no window that meets them gives 200 ppm. The
        count of 8 cycles is the specification's. The datasheet states
-       the frequency error that LOCK guarantees.
+       that LOCK does not assert the 200 ppm lock, and that a
+       transmitter that needs it waits the lock time from ENABLE.
    * - spo bench
      - phase_offset read 49.2 ps at ss_cold sample 7 (CI run of
        commit bea1587). Rerun on commit 9522963, whose circuits are those
